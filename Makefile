@@ -1,0 +1,39 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+export PDK = ihp-sg13g2
+
+XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+CELLS = gm_slice cmfb bias dac comparator divider tgate
+NETLISTS = $(CELLS:%=build/xschem/%.spice)
+COSIM = build/cosim/cal_logic_cosim.so
+CONFIG = signoff/firgmcal.toml
+
+.PHONY: all netlists cosim test tone signoff clean
+
+all: netlists cosim
+
+netlists: $(NETLISTS)
+
+# xschem needs a .xschem folder in HOME, and runs one at a time
+build/xschem/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $<
+	@test -s $@ && grep -q '^\*\*\.subckt $*' $@
+
+cosim: $(COSIM)
+
+$(COSIM): rtl/cal_logic.sv rtl/cal_logic_cosim.sv
+	@mkdir -p $(@D)
+	cd $(@D) && ngspice -b -q /usr/local/share/ngspice/scripts/vlnggen -- $(abspath rtl/cal_logic_cosim.sv) $(abspath rtl/cal_logic.sv)
+
+test: all
+	python3 -m pytest -q tests
+
+tone: all
+	signoff sim $(CONFIG) tone --corner tt
+
+signoff: all
+	signoff run $(CONFIG)
+
+clean:
+	rm -rf build
