@@ -22,9 +22,14 @@ build/xschem/%.spice: xschem/%.sch
 
 cosim: $(COSIM)
 
+# vlnggen names the library after its first argument ending in .v, so the
+# wrapper is linked under that name and parsed as SystemVerilog
 $(COSIM): rtl/cal_logic.sv rtl/cal_logic_cosim.sv
 	@mkdir -p $(@D)
-	cd $(@D) && ngspice -b -q /usr/local/share/ngspice/scripts/vlnggen -- $(abspath rtl/cal_logic_cosim.sv) $(abspath rtl/cal_logic.sv)
+	rm -rf $@ $(@D)/cal_logic_cosim_obj_dir
+	ln -sf $(abspath rtl/cal_logic_cosim.sv) $(@D)/cal_logic_cosim.v
+	cd $(@D) && ngspice -b -q /usr/local/share/ngspice/scripts/vlnggen -- -sv --top-module cal_logic_cosim cal_logic_cosim.v $(abspath rtl/cal_logic.sv)
+	@test -s $@
 
 test: all
 	python3 -m pytest -q tests

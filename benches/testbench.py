@@ -1,0 +1,177 @@
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+LEVELS = ["wire_loads", "filter", "replica", "core", "firgmcal"]
+COSIM = ROOT / "build" / "cosim" / "cal_logic_cosim.so"
+
+CLOCK_PERIOD = 25e-9
+FIRST_EDGE = 12.5e-9
+RELEASE = 100e-9
+LOGIC_INPUTS = ["pre", "chop", "strobe"] + [f"t{i}" for i in range(7)] + [f"b{i}" for i in range(3)]
+LOGIC_STATUS = ["done", "err"] + [f"c{i}" for i in range(6)]
+
+PORTS = ("vdd 0 inp inn outp outn vrefp vrefn iref clk rst_n done range_err code0 code1 code2 code3 code4 code5 "
+         "clk_l rst_l cmp_l " + " ".join(f"{name}_l" for name in LOGIC_INPUTS + LOGIC_STATUS))
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
+    missing = [name for name in needed if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset (use signoff sim signoff/firgmcal.toml BENCH --corner tt)")
+    return {
+        "dir": Path(os.environ["SIGNOFF_DIR"]),
+        "header": os.environ["SIGNOFF_HEADER"],
+        "netlist": os.environ["SIGNOFF_NETLIST"],
+        "vdd": float(os.environ["SIGNOFF_VDD"]),
+        "corner": os.environ["SIGNOFF_CORNER"],
+    }
+
+
+def includes(env, logic):
+    lines = [f".include {env['header']}", f".include {env['netlist']}"]
+    lines += [f".include {ROOT / 'spice' / (level + '.spice')}" for level in LEVELS]
+    if logic:
+        if not COSIM.exists():
+            raise BenchError(f"{COSIM} is missing: run make cosim")
+        lines.append(f".include {ROOT / 'spice' / 'cal_logic.spice'}")
+        lines.append(f'.model cal_logic_model d_cosim simulation="{COSIM}" delay=150p')
+    return lines
+
+
+def supplies(vdd, load_farad=10e-15):
+    # the dut line comes first and never changes, so every run of a sample draws the same mismatch
+    return [
+        f"xdut {PORTS} firgmcal",
+        "",
+        "* supply and references",
+        f"vsup vsup 0 {vdd}",
+        "rsup vsup vdd 0.2",
+        "vrefp refp 0 0.52",
+        "rrefp refp vrefp 50",
+        "vrefn refn 0 0.12",
+        "rrefn refn vrefn 50",
+        "iref vdd iref 10u",
+        "",
+        "* load beyond the port",
+        f"cloadp outp 0 {load_farad}",
+        f"cloadn outn 0 {load_farad}",
+    ]
+
+
+def code_sources(vdd, code):
+    levels = {"pre": 1, "chop": 0, "strobe": 0}
+    levels |= {f"t{i}": int((code >> 3) > i) for i in range(7)}
+    levels |= {f"b{i}": (code >> i) & 1 for i in range(3)}
+    levels |= {"done": 0, "err": 0} | {f"c{i}": (code >> i) & 1 for i in range(6)}
+    lines = ["* sequencer outputs held at one code"]
+    for name, level in levels.items():
+        lines += [f"vl{name} {name}_s 0 {level * vdd}", f"rl{name} {name}_s {name}_l 100"]
+    lines += [
+        "vclk clks 0 0", "rclk clks clk 100",
+        "vrst rsts 0 0", "rrst rsts rst_n 100",
+    ]
+    return lines
+
+
+def logic_sources(vdd, stop):
+    # clock edges of 0.5 ns through 100 ohm, reset released between two rising edges
+    return [
+        "* clock, reset and the sequencer",
+        f"vclk clks 0 pulse(0 {vdd} {FIRST_EDGE - 0.25e-9} 0.5n 0.5n 12n 25n)",
+        "rclk clks clk 100",
+        f"vrst rsts 0 pwl(0 0 {RELEASE} 0 {RELEASE + 0.5e-9} {vdd})",
+        "rrst rsts rst_n 100",
+        "xlogic clk_l rst_l cmp_l " + " ".join(f"{name}_l" for name in LOGIC_INPUTS + LOGIC_STATUS) + " cal_logic",
+    ]
+
+
+def input_sources(amplitude=0.0, frequency=15e6):
+    half = amplitude / 2
+    return [
+        "* differential input about vcm through 1 kohm",
+        f"vinp ins 0 dc 0.32 ac 0.5 sin(0.32 {half} {frequency})",
+        "rinp ins inp 1k",
+        f"vinn inns 0 dc 0.32 ac 0.5 180 sin(0.32 {-half} {frequency})",
+        "rinn inns inn 1k",
+    ]
+
+
+def run(env, name, lines):
+    folder = env["dir"]
+    deck = folder / f"{name}.sp"
+    deck.write_text("\n".join(lines) + "\n.end\n")
+    log = folder / f"{name}.log"
+    with open(log, "w") as out:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    text = log.read_text(errors="replace")
+    if done.returncode != 0:
+        raise BenchError(f"ngspice {deck.name} exited {done.returncode}, see {log}")
+    bad = [line for line in text.splitlines()
+           if re.search(r"(?i)^\s*error|meas.*failed|failed!|timestep too small|singular matrix|no such|aborted", line)]
+    if bad:
+        raise BenchError(f"{deck.name}: {bad[0].strip()} (see {log})")
+    values = {}
+    for key, value in re.findall(r"(?m)^result (\w+) (\S+)\s*$", text):
+        try:
+            values[key] = float(value)
+        except ValueError:
+            raise BenchError(f"{deck.name}: result {key} is '{value}'")
+    return values
+
+
+def need(values, names, deck):
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise BenchError(f"{deck} printed no {', '.join(missing)}")
+
+
+def ac_deck(env, code, load_farad=10e-15):
+    vdd = env["vdd"]
+    return [
+        f"firgmcal ac response at code {code}",
+        *includes(env, logic=False),
+        *supplies(vdd, load_farad),
+        *input_sources(),
+        *code_sources(vdd, code),
+        ".control",
+        "set num_threads=1",
+        "op",
+        "echo result iref_v $&v(iref)",
+        "echo result supply_a $&i(vsup)",
+        "ac dec 400 2meg 80meg",
+        "let h = (v(outp) - v(outn)) / (v(inp) - v(inn))",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        f"wrdata ac{code}.dat h",
+        "let points = length(h)",
+        "echo result ac_points $&points",
+        ".endc",
+    ]
+
+
+def code_of(values):
+    bits = [values[f"code{i}_v"] for i in range(6)]
+    return sum((bit > values["vdd"] / 2) << i for i, bit in enumerate(bits))
+
+
+def cycles_of(t_done):
+    edges = 0
+    edge = FIRST_EDGE
+    while edge < t_done:
+        edges += edge > RELEASE
+        edge += CLOCK_PERIOD
+    return edges
+
+
+def fail(error):
+    print(f"error: {error}", file=sys.stderr)
+    sys.exit(1)

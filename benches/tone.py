@@ -1,0 +1,61 @@
+import math
+
+import measure
+import testbench as tb
+
+FREQUENCY = 15e6
+AMPLITUDE = 0.1
+CYCLES = 12
+LATEST_DONE = 1.7e-6
+SETTLE = 0.5e-6
+
+
+def tone_deck(env, stop):
+    vdd = env["vdd"]
+    return [
+        "firgmcal calibration and 15 mhz tone",
+        *tb.includes(env, logic=True),
+        *tb.supplies(vdd),
+        *tb.input_sources(AMPLITUDE, FREQUENCY),
+        *tb.logic_sources(vdd, stop),
+        ".control",
+        "set num_threads=1",
+        "save v(done) v(inp) v(inn) v(outp) v(outn) v(iref)",
+        f"tran 0.1n {stop} 0 0.1n",
+        "meas tran iref_v find v(iref) at=0",
+        f"meas tran t_done when v(done)={vdd / 2} rise=1",
+        "let vin = v(inp) - v(inn)",
+        "let vout = v(outp) - v(outn)",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata tone.dat vin vout",
+        "echo result iref_v $&iref_v",
+        "echo result t_done $&t_done",
+        ".endc",
+    ]
+
+
+def main():
+    env = tb.environment()
+    stop = LATEST_DONE + SETTLE + CYCLES / FREQUENCY
+
+    values = tb.run(env, "tone", tone_deck(env, stop))
+    tb.need(values, ["iref_v", "t_done"], "tone")
+    if values["t_done"] > LATEST_DONE:
+        tb.fail(f"done rose at {values['t_done'] * 1e9:.1f} ns, after the tone window had begun")
+
+    table = measure.read_table(env["dir"] / "tone.dat", ["time", "vin", "vout"])
+    source = measure.tone(table["time"], table["vin"], FREQUENCY, CYCLES)
+    output = measure.tone(table["time"], table["vout"], FREQUENCY, CYCLES)
+
+    print(f"iref_diode_v = {values['iref_v']:.6f}")
+    print(f"gain_db = {20 * math.log10(output.amplitude / source.amplitude):.4f}")
+    print(f"hd3_dbc = {output.hd3_dbc:.3f}")
+    print(f"input_vpp_mv = {2e3 * source.amplitude:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (tb.BenchError, ValueError, KeyError) as error:
+        tb.fail(error)

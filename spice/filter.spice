@@ -1,0 +1,50 @@
+* second-order gm-c bandpass, node 1 (n1p, n1n) is the output
+
+.subckt filter vdd vss inp inn n1p n1n vbp vbpc vbnc vbn vcm
+* gm1, input to node 1
+xgm1 vdd vss inp inn n1p n1n vbp vbpc vbnc vbn cm1 gm_slice
+xcm1 vdd vss n1p n1n vcm cm1 vbp cmfb
+
+* gm2, node 1 onto itself as the damping resistor
+xgm2 vdd vss n1p n1n n1n n1p vbp vbpc vbnc vbn cm2 gm_slice
+xcm2 vdd vss n1n n1p vcm cm2 vbp cmfb
+
+* gm3, node 2 back to node 1, inverted
+xgm3a vdd vss n2p n2n n1n n1p vbp vbpc vbnc vbn cm3a gm_slice
+xcm3a vdd vss n1n n1p vcm cm3a vbp cmfb
+xgm3b vdd vss n2p n2n n1n n1p vbp vbpc vbnc vbn cm3b gm_slice
+xcm3b vdd vss n1n n1p vcm cm3b vbp cmfb
+xgm3c vdd vss n2p n2n n1n n1p vbp vbpc vbnc vbn cm3c gm_slice
+xcm3c vdd vss n1n n1p vcm cm3c vbp cmfb
+
+* gm4, node 1 to node 2
+xgm4a vdd vss n1p n1n n2p n2n vbp vbpc vbnc vbn cm4a gm_slice
+xcm4a vdd vss n2p n2n vcm cm4a vbp cmfb
+xgm4b vdd vss n1p n1n n2p n2n vbp vbpc vbnc vbn cm4b gm_slice
+xcm4b vdd vss n2p n2n vcm cm4b vbp cmfb
+xgm4c vdd vss n1p n1n n2p n2n vbp vbpc vbnc vbn cm4c gm_slice
+xcm4c vdd vss n2p n2n vcm cm4c vbp cmfb
+
+* integrating caps with lead resistors
+* the lead resistor puts a zero near the folding-node pole to cancel its phase lag at f0
+xr1p n1p c1p vss rppd w=2u l=1.2u b=0
+xc1p c1p vss cap_cmim w=25.8u l=25.8u
+xr1n n1n c1n vss rppd w=2u l=1.2u b=0
+xc1n c1n vss cap_cmim w=25.8u l=25.8u
+* c2 is larger than c1 by the extra slices, cmfb and load on node 1
+xr2p n2p c2p vss rppd w=2u l=1.2u b=0
+xc2p c2p vss cap_cmim w=27.8u l=27.8u
+xr2n n2n c2n vss rppd w=2u l=1.2u b=0
+xc2n c2n vss cap_cmim w=27.8u l=27.8u
+
+* fixed output load, one slice input on each side
+* its outputs are shorted so that it never rails and its input capacitance stays that of a working slice
+xload vdd vss n1p n1n load load vbp vbpc vbnc vbn cml gm_slice
+xcml vdd vss load load vcm cml vbp cmfb
+
+* idle copies of the comparator, so that node 1 and node 2 carry the replica's comparator load
+xidle2 vdd vss n2p n2n vcm vcm vss idle2p idle2n comparator
+xidle1 vdd vss n1p n1n vcm vcm vss idle1p idle1n comparator
+
+xwires vss n1p n1n n2p n2n vbp vbpc vbnc vbn filter_wires
+.ends filter

@@ -1,0 +1,182 @@
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+sys.path.insert(0, str(ROOT / "benches"))
+
+import measure  # noqa: E402
+
+F0 = 15e6
+
+
+def biquad(freq, f0=F0, q=3.0, gain_db=-0.7):
+    s = 2j * math.pi * freq
+    w0 = 2 * math.pi * f0
+    gain = 10 ** (gain_db / 20)
+    return gain * s * w0 / q / (s**2 + s * w0 / q + w0**2)
+
+
+def sweep(start=1e6, stop=100e6, per_decade=20):
+    return np.logspace(math.log10(start), math.log10(stop), int(per_decade * math.log10(stop / start)) + 1)
+
+
+def ragged_time(stop, count, seed):
+    # steps spread over a factor of ten, as ngspice gives them
+    steps = np.random.default_rng(seed).uniform(0.2, 2.0, count)
+    time = np.concatenate([[0.0], np.cumsum(steps)])
+    return time * stop / time[-1]
+
+
+# read_table
+
+def test_read_table_real_and_complex():
+    table = measure.read_table(CASES / "measure_rc_ac.txt", ["frequency", "v(out)", "vr(out)"])
+    freq = table["frequency"]
+    expected = 1 / (1 + 2j * math.pi * freq * 1e3 * 1e-9)
+    assert len(freq) == 7
+    assert freq[0] == pytest.approx(1e3)
+    assert np.iscomplexobj(table["v(out)"])
+    assert np.allclose(table["v(out)"], expected, rtol=1e-6)
+    assert not np.iscomplexobj(table["vr(out)"])
+    assert np.allclose(table["vr(out)"], expected.real, rtol=1e-6)
+
+
+@pytest.mark.parametrize("name", ["measure_short_line.txt", "measure_non_numeric.txt", "measure_header_only.txt"])
+def test_read_table_garbled(name):
+    with pytest.raises(ValueError):
+        measure.read_table(CASES / name, ["frequency", "v(out)"])
+
+
+def test_read_table_missing_column():
+    with pytest.raises(ValueError, match="v\\(outp\\)"):
+        measure.read_table(CASES / "measure_rc_ac.txt", ["frequency", "v(outp)"])
+
+
+def test_read_table_missing_file():
+    with pytest.raises(ValueError):
+        measure.read_table(CASES / "no_such_table.txt", ["frequency"])
+
+
+# fit_bandpass
+
+def test_fit_bandpass_reference():
+    freq = sweep()
+    fit = measure.fit_bandpass(freq, biquad(freq))
+    assert fit.f0_hz == pytest.approx(F0, rel=1e-3)
+    assert fit.q == pytest.approx(3.0, rel=1e-3)
+    assert fit.gain_db == pytest.approx(-0.7, abs=1e-3)
+
+
+@pytest.mark.parametrize("f0, q, gain_db", [
+    (14.2e6, 3.6, 1.2),
+    (15.8e6, 2.4, -1.2),
+    (15.0e6, 2.7, 0.7),
+    (15.0e6, 3.3, -0.7),
+])
+def test_fit_bandpass_both_directions(f0, q, gain_db):
+    freq = sweep()
+    fit = measure.fit_bandpass(freq, biquad(freq, f0, q, gain_db))
+    assert fit.f0_hz == pytest.approx(f0, rel=1e-3)
+    assert fit.q == pytest.approx(q, rel=1e-3)
+    assert fit.gain_db == pytest.approx(gain_db, abs=1e-3)
+
+
+def test_fit_bandpass_inverted_output():
+    freq = sweep()
+    fit = measure.fit_bandpass(freq, -biquad(freq))
+    assert fit.gain_db == pytest.approx(-0.7, abs=1e-3)
+    assert fit.q == pytest.approx(3.0, rel=1e-3)
+
+
+def test_fit_bandpass_sparse_sweep():
+    freq = sweep(per_decade=10)
+    fit = measure.fit_bandpass(freq, biquad(freq))
+    assert fit.f0_hz == pytest.approx(F0, rel=1e-3)
+    assert fit.q == pytest.approx(3.0, rel=1e-3)
+
+
+@pytest.mark.parametrize("low_gain_db, high_gain_db, expected_f0", [
+    (0.0, -6.0, 15e6),
+    (-6.0, 0.0, 60e6),
+])
+def test_fit_bandpass_takes_larger_peak(low_gain_db, high_gain_db, expected_f0):
+    freq = sweep(1e6, 300e6, 40)
+    response = biquad(freq, 15e6, 10.0, low_gain_db) + biquad(freq, 60e6, 10.0, high_gain_db)
+    fit = measure.fit_bandpass(freq, response)
+    assert fit.f0_hz == pytest.approx(expected_f0, rel=0.01)
+
+
+@pytest.mark.parametrize("start, stop", [(1e6, 12e6), (20e6, 100e6)])
+def test_fit_bandpass_peak_at_end(start, stop):
+    freq = sweep(start, stop, 40)
+    with pytest.raises(ValueError, match="end"):
+        measure.fit_bandpass(freq, biquad(freq))
+
+
+def test_fit_bandpass_short_data():
+    freq = np.array([14e6, 15e6, 16e6])
+    with pytest.raises(ValueError):
+        measure.fit_bandpass(freq, biquad(freq))
+
+
+def test_fit_bandpass_non_finite():
+    freq = sweep()
+    response = biquad(freq)
+    response[10] = complex(math.nan, 0)
+    with pytest.raises(ValueError):
+        measure.fit_bandpass(freq, response)
+
+
+# tone
+
+def test_tone_third_harmonic_on_ragged_steps():
+    time = ragged_time(1e-6, 20000, seed=3)
+    first = 0.05
+    third = first * 10 ** (-40 / 20)
+    signal = (0.3 + first * np.cos(2 * math.pi * F0 * time + math.radians(30))
+              + third * np.cos(3 * 2 * math.pi * F0 * time + 1.0)
+              + 0.004 * np.cos(2 * 2 * math.pi * F0 * time))
+    result = measure.tone(time, signal, F0, 6)
+    assert result.amplitude == pytest.approx(first, rel=1e-4)
+    assert result.phase_deg == pytest.approx(30.0, abs=0.05)
+    assert result.hd3_dbc == pytest.approx(-40.0, abs=0.1)
+
+
+@pytest.mark.parametrize("hd3_dbc, phase_deg", [(-30.0, -60.0), (-50.0, 120.0)])
+def test_tone_both_directions(hd3_dbc, phase_deg):
+    time = ragged_time(0.8e-6, 16000, seed=5)
+    first = 0.1
+    third = first * 10 ** (hd3_dbc / 20)
+    signal = (first * np.cos(2 * math.pi * F0 * time + math.radians(phase_deg))
+              - third * np.sin(3 * 2 * math.pi * F0 * time))
+    result = measure.tone(time, signal, F0, 9)
+    assert result.amplitude == pytest.approx(first, rel=1e-4)
+    assert result.phase_deg == pytest.approx(phase_deg, abs=0.05)
+    assert result.hd3_dbc == pytest.approx(hd3_dbc, abs=0.1)
+
+
+def test_tone_uses_last_periods():
+    time = ragged_time(1e-6, 20000, seed=7)
+    amplitude = np.where(time < 0.5e-6, 0.01, 0.08)
+    result = measure.tone(time, amplitude * np.cos(2 * math.pi * F0 * time), F0, 6)
+    assert result.amplitude == pytest.approx(0.08, rel=1e-4)
+
+
+def test_tone_record_shorter_than_window():
+    time = ragged_time(0.3e-6, 4000, seed=11)
+    with pytest.raises(ValueError, match="shorter"):
+        measure.tone(time, np.cos(2 * math.pi * F0 * time), F0, 6)
+
+
+def test_tone_time_not_increasing():
+    time = ragged_time(1e-6, 4000, seed=13)
+    time[2000] = time[1999]
+    with pytest.raises(ValueError, match="increasing"):
+        measure.tone(time, np.cos(2 * math.pi * F0 * time), F0, 6)
+    with pytest.raises(ValueError, match="increasing"):
+        measure.tone(time[::-1], np.cos(2 * math.pi * F0 * time), F0, 6)
