@@ -8,7 +8,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 COSIM = build/cosim/cal_logic_cosim.so
 CONFIG = signoff/firgmcal.toml
 
-.PHONY: all netlists cosim test tone signoff clean
+.PHONY: all netlists cosim test main signoff comp-mismatch cal-mismatch clean
 
 all: netlists cosim
 
@@ -34,11 +34,19 @@ $(COSIM): rtl/cal_logic.sv rtl/cal_logic_cosim.sv
 test: all
 	python3 -m pytest -q tests
 
-tone: all
-	signoff sim $(CONFIG) tone --corner tt
+main: all
+	signoff sim $(CONFIG) cal --corner tt --samples 0
+	signoff sim $(CONFIG) tone --corner tt --samples 0
 
 signoff: all
 	signoff run $(CONFIG)
+
+# longer sweeps than CI runs
+comp-mismatch: all
+	signoff sim $(CONFIG) comp --corner tt --samples 300
+
+cal-mismatch: all
+	signoff sim $(CONFIG) cal --corner tt --samples 30
 
 clean:
 	rm -rf build

@@ -43,6 +43,7 @@ def calibration_deck(env):
         *[f"echo result {name} $&{name}" for name in
           ["iref_v", "t_done", "t_release", "start_v", "supply_a", "rep_cm", "rep_cmn", "err_v"]
           + [f"code{i}_v" for i in range(6)]],
+        "rusage time",
         ".endc",
     ]
 

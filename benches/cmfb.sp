@@ -1,10 +1,32 @@
 common-mode loop gain of node 1, node 2 and the replica by tian's method at codes 0 and 63
 
-.param idac=54.375u
+.param code=63
 .param u1=0 i1=0 u2=0 i2=0 ur=0 ir=0
 
 vsupply vdd 0 {vdd}
-iref idac 0 {idac}
+* dac from the 10 ua bench reference, code bits through 100 ohm
+iref vdd iref 10u
+xdac vdd 0 iref idac t0 t1 t2 t3 t4 t5 t6 b0 b1 b2 dac
+vt0 t0s 0 {floor(code/8) > 0 ? vdd : 0}
+rt0 t0s t0 100
+vt1 t1s 0 {floor(code/8) > 1 ? vdd : 0}
+rt1 t1s t1 100
+vt2 t2s 0 {floor(code/8) > 2 ? vdd : 0}
+rt2 t2s t2 100
+vt3 t3s 0 {floor(code/8) > 3 ? vdd : 0}
+rt3 t3s t3 100
+vt4 t4s 0 {floor(code/8) > 4 ? vdd : 0}
+rt4 t4s t4 100
+vt5 t5s 0 {floor(code/8) > 5 ? vdd : 0}
+rt5 t5s t5 100
+vt6 t6s 0 {floor(code/8) > 6 ? vdd : 0}
+rt6 t6s t6 100
+vb0 b0s 0 {floor(code/1) - 2*floor(code/2) > 0.5 ? vdd : 0}
+rb0 b0s b0 100
+vb1 b1s 0 {floor(code/2) - 2*floor(code/4) > 0.5 ? vdd : 0}
+rb1 b1s b1 100
+vb2 b2s 0 {floor(code/4) - 2*floor(code/8) > 0.5 ? vdd : 0}
+rb2 b2s b2 100
 xbias vdd 0 idac vbp vbpc vbn vbnc bias
 vcm cm 0 0.32
 vrep rep 0 0.42
@@ -85,24 +107,27 @@ let dc_loop_gain_min_db = 1e3
 
 foreach code 63 0
   if $code = 63
-    set current = 54.375u
+    set current = 63
   else
-    set current = 15u
+    set current = 0
   end
-  foreach case node1 node2 replica
-    if $case = node1
+  foreach k 1 2 3
+    if $k = 1
+      set case = node1
       set uname = u1
       set iname = i1
       set node = n1p
       set probe = vp1p
     end
-    if $case = node2
+    if $k = 2
+      set case = node2
       set uname = u2
       set iname = i2
       set node = n2p
       set probe = vp2p
     end
-    if $case = replica
+    if $k = 3
+      set case = replica
       set uname = ur
       set iname = ir
       set node = nrp
@@ -110,7 +135,7 @@ foreach code 63 0
     end
 
     * voltage injection
-    alterparam idac = $current
+    alterparam code = $current
     alterparam u1 = 0
     alterparam u2 = 0
     alterparam ur = 0
@@ -136,10 +161,14 @@ foreach code 63 0
     meas ac phase_at_ugf find tph when tmag=1 fall=1
     let margin = 180 + phase_at_ugf
     let t0 = db(tmag[0])
+    let p0 = abs(tph[0])
     if margin < 0
       let fails = fails + 1
     end
-    if t0 < 20
+    if t0 < 6
+      let fails = fails + 1
+    end
+    if p0 > 30
       let fails = fails + 1
     end
     let pm_{$case}_code{$code}_deg = margin

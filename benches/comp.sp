@@ -70,6 +70,14 @@ while step < 12
   end
   let step = step + 1
 end
+if high - low > 1e-4
+  echo error: bisection did not narrow
+  quit 1
+end
+if abs(low + high) > 39.9e-3
+  echo error: trip point outside the search range
+  quit 1
+end
 
 * reference difference as the pair saw it, before the strobe
 let reference = -1

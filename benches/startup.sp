@@ -94,5 +94,6 @@ if replica_strobe_mv > cm_error_mv
 end
 print node1_mv node2_mv load_mv replica_strobe_mv replica_done_mv t_done
 print cm_error_mv
+rusage time
 .endc
 .end

@@ -94,8 +94,9 @@ def logic_sources(vdd, stop):
     ]
 
 
-def input_sources(amplitude=0.0, frequency=15e6):
-    half = amplitude / 2
+def input_sources(peak=0.0, frequency=15e6):
+    # peak is the differential amplitude, split evenly between the two sides
+    half = peak / 2
     return [
         "* differential input about vcm through 1 kohm",
         f"vinp ins 0 dc 0.32 ac 0.5 sin(0.32 {half} {frequency})",
@@ -154,6 +155,7 @@ def ac_deck(env, code, load_farad=10e-15):
         f"wrdata ac{code}.dat h",
         "let points = length(h)",
         "echo result ac_points $&points",
+        "rusage time",
         ".endc",
     ]
 

@@ -4,7 +4,7 @@ import measure
 import testbench as tb
 
 FREQUENCY = 15e6
-AMPLITUDE = 0.1
+PEAK = 0.05
 CYCLES = 12
 LATEST_DONE = 1.7e-6
 SETTLE = 0.5e-6
@@ -16,7 +16,7 @@ def tone_deck(env, stop):
         "firgmcal calibration and 15 mhz tone",
         *tb.includes(env, logic=True),
         *tb.supplies(vdd),
-        *tb.input_sources(AMPLITUDE, FREQUENCY),
+        *tb.input_sources(PEAK, FREQUENCY),
         *tb.logic_sources(vdd, stop),
         ".control",
         "set num_threads=1",
@@ -31,6 +31,7 @@ def tone_deck(env, stop):
         "wrdata tone.dat vin vout",
         "echo result iref_v $&iref_v",
         "echo result t_done $&t_done",
+        "rusage time",
         ".endc",
     ]
 

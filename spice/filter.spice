@@ -26,15 +26,15 @@ xgm4c vdd vss n1p n1n n2p n2n vbp vbpc vbnc vbn cm4c gm_slice
 xcm4c vdd vss n2p n2n vcm cm4c vbp cmfb
 
 * integrating caps with lead resistors
-* the lead resistor puts a zero near the folding-node pole to cancel its phase lag at f0
-xr1p n1p c1p vss rppd w=2u l=1.2u b=0
+* the lead resistors (about 350 ohm) put a zero that cancels the slices' phase lag of about 2 deg at f0
+xr1p n1p c1p vss rppd w=2u l=2.4u b=0
 xc1p c1p vss cap_cmim w=25.8u l=25.8u
-xr1n n1n c1n vss rppd w=2u l=1.2u b=0
+xr1n n1n c1n vss rppd w=2u l=2.4u b=0
 xc1n c1n vss cap_cmim w=25.8u l=25.8u
 * c2 is larger than c1 by the extra slices, cmfb and load on node 1
-xr2p n2p c2p vss rppd w=2u l=1.2u b=0
+xr2p n2p c2p vss rppd w=2u l=2.4u b=0
 xc2p c2p vss cap_cmim w=27.8u l=27.8u
-xr2n n2n c2n vss rppd w=2u l=1.2u b=0
+xr2n n2n c2n vss rppd w=2u l=2.4u b=0
 xc2n c2n vss cap_cmim w=27.8u l=27.8u
 
 * fixed output load, one slice input on each side

@@ -38,9 +38,9 @@ xsp1 vdd vss vcm outp pre preb tgate
 xsp2 vdd vss vrefp outn pre preb tgate
 
 * caps matched to c2, larger by the three gm3 inputs that node 2 carries and the replica lacks
-xrp outp capp vss rppd w=2u l=1.2u b=0
+xrp outp capp vss rppd w=2u l=2.4u b=0
 xcp capp vss cap_cmim w=28.8u l=28.8u
-xrn outn capn vss rppd w=2u l=1.2u b=0
+xrn outn capn vss rppd w=2u l=2.4u b=0
 xcn capn vss cap_cmim w=28.8u l=28.8u
 
 xwires vss outp outn slicep slicen inp inn replica_wires

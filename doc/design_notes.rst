@@ -1,0 +1,90 @@
+Design notes
+============
+
+Each entry records a design failure met while building firgmcal, its cause and its fix. Figures name
+the run that showed them. All runs so far are on schematics (no layout exists yet).
+
+Calibration logic and co-simulation
+-----------------------------------
+
+Library built under a hidden name
+   The first cosim rule produced ``build/cosim/.so``. vlnggen names its library after the first
+   argument ending in ``.v`` and ignores ``.sv``. The rule now links the wrapper as
+   ``cal_logic_cosim.v``, passes ``-sv --top-module cal_logic_cosim`` and fails when no library results.
+
+Outputs stuck after a reset inside one session
+   The co-simulation smoke deck first looped over target codes in one ngspice session with
+   ``alterparam`` and ``reset``, and pre stayed low from the second run on. The d_cosim shim keeps
+   its output history in static storage that survives ``reset``, so an output whose new start value
+   equals its last value is never sent. Every transient with the sequencer now runs in its own
+   ngspice process, and a second d_cosim instance of the same library must be avoided.
+
+Reset takes effect on a clock edge
+   Verilator is two-state and sees no rst_n edge at time 0, so the asynchronous reset acts only at the
+   first rising clock edge with rst_n low. Every bench holds rst_n low across at least one rising edge
+   (release at 100 ns, first edge at 12.5 ns).
+
+File name read as a variable
+   ``wrdata $outdir/cosim_smoke_$code_target.txt`` failed with "no such variable", because ngspice read
+   ``code_target.txt`` as the variable name. The tables are written without an extension.
+
+Parameter not visible in a control block
+   ``meas ... when v(done)={vdd/2}`` failed because a ``.param`` is not visible in ``.control``. The
+   smoke deck passes the threshold through ``.csparam``, and the command benches write the number in.
+
+Default bridge delay
+   The first calibration decks defined the d_cosim model without ``delay=``, so the logic answered
+   after the 1 ns default. The model line now sets 150 ps.
+
+Replica
+-------
+
+Precharge fought by the replica CMFB
+   In the first calibration transient at tt (``signoff sim signoff/firgmcal.toml cal --corner tt
+   --samples 0``) the replica started its first integration at -164 mV instead of -200 mV
+   (start_error_mv = 36), and outp sat at 0.34 V instead of 0.32 V while precharged. The three slices'
+   CMFB drove a common-mode current through the precharge switches into the vcm tap of the divider,
+   whose impedance is about 10 kohm. The slices are now taken off the capacitors while pre is high, and
+   their outputs are shorted to each other, so the precharge switches carry only the capacitors' charge.
+
+Transconductor slice, CMFB and bias
+-----------------------------------
+
+Too little gain from a plain NMOS cascode
+   The kit's lv NMOS has an Early voltage of about 1 V at a Vds of 0.15 V, so a plain folded cascode
+   was estimated at 38 dB against the 48 dB of gm_gain. Each NMOS cascode is now regulated by a
+   five-transistor booster that holds the folding node at vbnc. The gm bench gives 51.0 dB at code 63
+   at tt (``signoff sim signoff/firgmcal.toml gm --corner tt``).
+
+Self-cascode reference in strong inversion
+   The first self-cascode bottom device (0.5 um by 20 um) ran in strong inversion, so vbnc sat at
+   0.77 V and the boosters railed, and the first vbpc diode gave 0.045 V. Both were resized from a
+   sweep.
+
+vbnc moving with the code
+   A self-cascode vbnc moved from 0.12 to 0.21 V over the codes because its bottom device is in
+   moderate inversion, which left 8 mV of sink headroom at code 0. vbnc now comes from an rppd divider
+   of the supply (0.148 vdd).
+
+Output common mode off by tens of millivolts
+   The output common mode first sat at 0.26 V and then at 0.395 V against 0.32 V. The vbn mirror ran
+   at a Vsd of 0.93 V against 0.24 V in the slice (6% more current), and the CMFB diode and the
+   steering devices differ in Vds. A PMOS cascode (MPNC), a boosted sink replica and a trimmed diode
+   width brought tt within 6 mV. ss_cold is still about 40 mV high.
+
+Booster bandwidth sets the Gm phase
+   With a 1 uA booster the Gm phase at 15 MHz was -3.9 deg at code 0. A one-unit booster tail brought it
+   to -2.2 deg. A 1 um NMOS cascode made it -4.9 deg, so 0.5 um was kept. The remaining lag of about
+   2 deg is cancelled by the lead resistors of the integrating capacitors, which were lengthened from
+   about 190 to about 350 ohm for it.
+
+Possible zero-current state in the bias cell
+   The vbpc current first came from a vbn mirror while the vbn branch was cascoded by vbpc, so both
+   could rest at zero current. Found by reading the netlist. The vbpc current now comes from a copy of
+   a self-cascode reference.
+
+Bench and simulator traps
+   Vectors made after one analysis are not visible in the next plot, so the result vectors are made
+   before the first analysis. ``if $var = word`` does not compare strings, so cases are numbered.
+   Single-point AC results are scalars. A hand run with PDK set to another kit loaded the wrong device
+   models, so hand runs export PDK=ihp-sg13g2 as the Makefile does.
