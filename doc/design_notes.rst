@@ -88,3 +88,38 @@ Bench and simulator traps
    before the first analysis. ``if $var = word`` does not compare strings, so cases are numbered.
    Single-point AC results are scalars. A hand run with PDK set to another kit loaded the wrong device
    models, so hand runs export PDK=ihp-sg13g2 as the Makefile does.
+
+DAC, comparator, switches and divider
+-------------------------------------
+
+DAC units in deep weak inversion
+   The first DAC units (2 um by 1 um) sat at a VGS of 0.25 V, where drain-induced barrier lowering made
+   code 0 give 20.2 uA instead of 15 uA. The units are now 0.5 um by 4 um, and code 0 gives 15.8 uA at
+   tt (``signoff sim signoff/firgmcal.toml dac --corner tt``).
+
+Slow DAC steps with series switches
+   With series switches a mirror dropped into triode when its segment turned off and kicked the
+   shared gate line by 49 mV, and a code step took 80 to 92 ns to settle to 0.25%. Idle segments are now
+   steered to vdd by in-cell inverters, which gives 41 to 51 ns over the corners. The DAC therefore
+   draws its full current at every code.
+
+Comparator bench with unequal source impedances
+   The first comp bench drove the signal pair from 50 ohm while the reference pair had 15 kohm. The
+   kickback recovered unevenly and the mean offset read -10.8 mV. The signal pair is now fed like the
+   replica node, and the mean offset is -0.3 mV.
+
+Comparator offset dominated by the latch
+   The first comparator sizing gave an offset sigma of 3.85 mV over 30 samples, because the gain ahead
+   of the latch was low. A current-limiting tail, a weak NMOS latch and 48 um2 input devices brought it
+   to 1.48 mV. Longer input devices or longer latch PMOS were worse (3.3 and 2.8 mV) because they lower
+   gm/Id.
+
+Switch too weak at ss_cold
+   A 3 um NMOS switch measured 4.3 kohm at ss_cold on a 0.52 V node. Two fingers of 5 um give 1.06 kohm.
+
+Known misses of these blocks
+   The comparator's trip point moves by about 1.8 mV per mV of signal common mode at tt, because the
+   current-limited tail starves the input devices at 0.52 V. Any common-mode error of the replica at
+   the strobe therefore enters the threshold almost twice. The comparator's input capacitance is 118 fF
+   in reset and 540 fF while it evaluates. The latch share of the offset was not measured for the final
+   sizes.

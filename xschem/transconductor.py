@@ -89,8 +89,8 @@ S = dict(
     nc_w=24, nc_l=0.5, nc_ng=3,
     ax_tail_w=28, ax_tail_ng=4, ax_w=4, ax_l=1, axm_w=4, axm_l=2,
     div_top_l=180, div_bot_l=31,
-    cm_tail_w=8.75, cm_w=4, cm_l=0.5, cm_d_w=9, cm_r_l=290,
-    cm_sc_tail_w=3.5, cm_sc_top_w=1, cm_sc_bot_w=0.5, cm_sc_bot_l=8, cm_casc_w=5,
+    cm_tail_w=8.75, cm_w=4, cm_l=0.5, cm_d_w=9.1, cm_r_l=290,
+    cm_sc_tail_w=3.5, cm_sc_top_w=1, cm_sc_bot_w=0.5, cm_sc_bot_l=12, cm_casc_w=5,
     sc_bot_w=1, sc_bot_l=2, pd_w=2, pd_l=1.5,
 )
 if len(sys.argv) > 2:
@@ -148,10 +148,10 @@ def cmfb():
         res("R1", "sa1", "sb1", "vss", 0.5, u["cm_r_l"], note="degeneration for 150 mv of linear range"),
         res("R2", "sa2", "sb2", "vss", 0.5, u["cm_r_l"], note="degeneration, same as r1"),
         mos("nmos", "MD", "vdm", "vcmc", "vss", "vss", u["cm_d_w"], u["sink_l"], note="diode, sized so the output cm lands on vref"),
-        mos("nmos", "MDC", "vcmc", "vbc", "vdm", "vss", u["cm_casc_w"], u["nc_l"], note="holds the diode vds at the steering vds"),
+        mos("nmos", "MDC", "vcmc", "vbc", "vdm", "vss", u["cm_casc_w"], u["nc_l"], note="cascode, keeps the diode vds near the steering vds"),
         mos("pmos", "MTC", "vbc", "vbp", "vdd", "vdd", u["cm_sc_tail_w"], u["unit_l"], note="cascode bias, eighth of a unit"),
-        mos("nmos", "MCT", "vbc", "vbc", "vx", "vss", u["cm_sc_top_w"], u["nc_l"], note="self-cascode top, density of mdc"),
-        mos("nmos", "MCB", "vx", "vbc", "vss", "vss", u["cm_sc_bot_w"], u["cm_sc_bot_l"], note="self-cascode bottom, sets vx near the folding node"),
+        mos("nmos", "MCT", "vbc", "vbc", "vx", "vss", u["cm_sc_top_w"], u["nc_l"], note="self-cascode top, same current density as mdc"),
+        mos("nmos", "MCB", "vx", "vbc", "vss", "vss", u["cm_sc_bot_w"], u["cm_sc_bot_l"], note="self-cascode bottom, length sets the diode vds"),
     ]
     return ports, d
 
