@@ -43,9 +43,23 @@ Precharge fought by the replica CMFB
    In the first calibration transient at tt (``signoff sim signoff/firgmcal.toml cal --corner tt
    --samples 0``) the replica started its first integration at -164 mV instead of -200 mV
    (start_error_mv = 36), and outp sat at 0.34 V instead of 0.32 V while precharged. The three slices'
-   CMFB drove a common-mode current through the precharge switches into the vcm tap of the divider,
-   whose impedance is about 10 kohm. The slices are now taken off the capacitors while pre is high, and
-   their outputs are shorted to each other, so the precharge switches carry only the capacitors' charge.
+   CMFB drove its residual common-mode current through the precharge switches, and that current
+   flowed mostly into the vcm tap of the divider (about 10 kohm) while the vrefp side is stiff, so it
+   became a differential error.
+
+Slices taken off the capacitors during precharge
+   The first fix took the slices off the capacitors while pre was high and shorted their outputs to
+   each other. A hand transient of the same calibration deck (waveforms of the replica nodes) showed
+   two new errors. On release the slices' own drain capacitance, about 0.24 pF a side at the common
+   mode, shared its charge with the capacitors at 0.32 V and 0.52 V and moved the start point by
+   about 30 mV. Each precharge also dumped about 0.36 pC into the vcm tap, which then took more than
+   100 ns to recover through 10 kohm, so the next start point and the comparator's reference (crefn
+   hangs on the same tap) were still 7 mV off. The isolation was removed again.
+
+Symmetric, stiffer precharge sources
+   The slices stay on the capacitors during precharge. The divider ladder is now 10 kohm (40 uA from
+   the bench reference, vcm tap about 2.5 kohm), and the vrefp precharge path goes through a 2.5 kohm
+   rppd copy of the vcm tap's resistance, so the CMFB's residual current moves both outputs alike.
 
 Transconductor slice, CMFB and bias
 -----------------------------------
@@ -88,6 +102,17 @@ Bench and simulator traps
    before the first analysis. ``if $var = word`` does not compare strings, so cases are numbered.
    Single-point AC results are scalars. A hand run with PDK set to another kit loaded the wrong device
    models, so hand runs export PDK=ihp-sg13g2 as the Makefile does.
+
+Output common mode 20 mV high at ss_cold
+   The gm bench read an output common mode of 340 mV against the 320 mV reference at ss_cold, because
+   the CMFB diode ran at a Vds of 0.26 to 0.32 V while the steering devices that copy it sit near
+   0.17 V. The diode is now cascoded by a low-voltage cascode biased from a self-cascode, and the
+   common mode is within 5.5 mV at codes 0 and 63 at every corner (``signoff sim
+   signoff/firgmcal.toml gm --corner CORNER``). The CM loop lost about 3.5 deg of phase margin, so
+   ff_cold reads 48.9 deg. A first self-cascode scaled from the bias cell followed the square root of
+   the code current and moved the error with the code, and a 16 um bottom device put the new cascode
+   into triode at ss_cold, so the bottom device is 12 um long. The diode width is a steep trim
+   (0.3 um moves the code-63 common mode by 26 mV).
 
 DAC, comparator, switches and divider
 -------------------------------------

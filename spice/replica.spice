@@ -21,21 +21,18 @@ xcmb vdd vss slicep slicen vcmr cmb vbp cmfb
 xgmc vdd vss inp inn slicep slicen vbp vbpc vbnc vbn cmc gm_slice
 xcmc vdd vss slicep slicen vcmr cmc vbp cmfb
 
-* slices off the caps during precharge
-* their outputs are shorted instead, so the cmfb never fights the precharge taps and the start point is exact
-xsr1 vdd vss slicep chopperp preb pre tgate
-xsr2 vdd vss slicen choppern preb pre tgate
-xss vdd vss slicep slicen pre preb tgate
-
 * output chopper
-xso1 vdd vss chopperp outp chopb chop tgate
-xso2 vdd vss choppern outn chopb chop tgate
-xso3 vdd vss chopperp outn chop chopb tgate
-xso4 vdd vss choppern outp chop chopb tgate
+xso1 vdd vss slicep outp chopb chop tgate
+xso2 vdd vss slicen outn chopb chop tgate
+xso3 vdd vss slicep outn chop chopb tgate
+xso4 vdd vss slicen outp chop chopb tgate
 
 * precharge to -vref/2 about the 0.42 v common mode
+* the vrefp side goes through a copy of the vcm tap's 2.5 kohm, so the cmfb's residual
+* common-mode current shifts both outputs alike and never the start point
 xsp1 vdd vss vcm outp pre preb tgate
-xsp2 vdd vss vrefp outn pre preb tgate
+xrpre vrefp prep vss rppd w=8u l=77u b=0
+xsp2 vdd vss prep outn pre preb tgate
 
 * caps matched to c2, larger by the three gm3 inputs that node 2 carries and the replica lacks
 xrp outp capp vss rppd w=2u l=2.4u b=0

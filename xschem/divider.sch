@@ -4,16 +4,16 @@ K {}
 V {}
 S {}
 E {}
-T {ladder of 40 kohm, 10 uA from 0.4 V} 100 -260 0 0 0.2 0.2 {}
-T {k = (r3 + r4) / (r1 + r2 + r3 + r4 + r5) = 8.48k / 40k = 0.2122} 100 -235 0 0 0.2 0.2 {}
+T {ladder of 10 kohm, 40 uA from 0.4 V} 100 -260 0 0 0.2 0.2 {}
+T {k = (r3 + r4) / (r1 + r2 + r3 + r4 + r5) = 2.5k / 10k = 0.2495, trimmed at tt from 0.2122} 100 -235 0 0 0.2 0.2 {}
 T {trim k by the lengths of r3 and r4, then take the change out of r2 and r5} 100 -210 0 0 0.2 0.2 {}
 T {so that vcmr stays at 0.42 V and vcm at the 0.32 V midpoint} 100 -185 0 0 0.2 0.2 {}
-T {2 um wide segments keep the 35 ohm heads under 1% of every tap} 100 -160 0 0 0.2 0.2 {}
-T {10 kohm} 30 0 0 0 0.2 0.2 {}
-T {5.76 kohm} 30 100 0 0 0.2 0.2 {}
-T {4.24 kohm} 30 200 0 0 0.2 0.2 {}
-T {4.24 kohm} 30 300 0 0 0.2 0.2 {}
-T {15.76 kohm} 30 400 0 0 0.2 0.2 {}
+T {8 um wide segments keep the vcm tap near 2.5 kohm, so it recovers from each precharge within 30 ns} 100 -160 0 0 0.2 0.2 {}
+T {2.5 kohm} 30 0 0 0 0.2 0.2 {}
+T {1.25 kohm} 30 100 0 0 0.2 0.2 {}
+T {1.25 kohm} 30 200 0 0 0.2 0.2 {}
+T {1.25 kohm} 30 300 0 0 0.2 0.2 {}
+T {3.76 kohm} 30 400 0 0 0.2 0.2 {}
 T {3 pF holds each tap against the replica's gate charge} 300 -20 0 0 0.2 0.2 {}
 T {15 kohm and 1.5 pF copy the replica node for the reference pair} 700 -20 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -300 -200 0 0 {name=p1 lab=vrefp}
@@ -26,7 +26,7 @@ C {devices/opin.sym} -300 -20 0 0 {name=p7 lab=vtn}
 C {devices/opin.sym} -300 10 0 0 {name=p8 lab=crefp}
 C {devices/opin.sym} -300 40 0 0 {name=p9 lab=crefn}
 C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R1
-w=2e-6
+w=8e-6
 l=77.12e-6
 model=rppd
 body=vss
@@ -37,8 +37,8 @@ m=1
 C {devices/lab_pin.sym} 0 -30 0 0 {name=l1 lab=vrefp}
 C {devices/lab_pin.sym} 0 30 0 0 {name=l2 lab=vcmr}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R2
-w=2e-6
-l=44.27e-6
+w=8e-6
+l=38.39e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -48,8 +48,8 @@ m=1
 C {devices/lab_pin.sym} 0 70 0 0 {name=l3 lab=vcmr}
 C {devices/lab_pin.sym} 0 130 0 0 {name=l4 lab=vtp}
 C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R3
-w=2e-6
-l=32.57e-6
+w=8e-6
+l=38.45e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -59,8 +59,8 @@ m=1
 C {devices/lab_pin.sym} 0 170 0 0 {name=l5 lab=vtp}
 C {devices/lab_pin.sym} 0 230 0 0 {name=l6 lab=vcm}
 C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R4
-w=2e-6
-l=32.57e-6
+w=8e-6
+l=38.45e-6
 model=rppd
 body=vss
 spiceprefix=X
@@ -70,8 +70,8 @@ m=1
 C {devices/lab_pin.sym} 0 270 0 0 {name=l7 lab=vcm}
 C {devices/lab_pin.sym} 0 330 0 0 {name=l8 lab=vtn}
 C {sg13g2_pr/rppd.sym} 0 400 0 0 {name=R5
-w=2e-6
-l=121.66e-6
+w=8e-6
+l=115.78e-6
 model=rppd
 body=vss
 spiceprefix=X
