@@ -21,11 +21,18 @@ xcmb vdd vss slicep slicen vcmr cmb vbp cmfb
 xgmc vdd vss inp inn slicep slicen vbp vbpc vbnc vbn cmc gm_slice
 xcmc vdd vss slicep slicen vcmr cmc vbp cmfb
 
+* slices off the caps during precharge, with their outputs shorted
+* connected, the cmfb fought the precharge and wound up, and its recovery after release moved the
+* common mode at the strobe by up to 20 mV, which the comparator turns into 40 mV of threshold
+xsr1 vdd vss slicep chopperp preb pre tgate
+xsr2 vdd vss slicen choppern preb pre tgate
+xss vdd vss slicep slicen pre preb tgate
+
 * output chopper
-xso1 vdd vss slicep outp chopb chop tgate
-xso2 vdd vss slicen outn chopb chop tgate
-xso3 vdd vss slicep outn chop chopb tgate
-xso4 vdd vss slicen outp chop chopb tgate
+xso1 vdd vss chopperp outp chopb chop tgate
+xso2 vdd vss choppern outn chopb chop tgate
+xso3 vdd vss chopperp outn chop chopb tgate
+xso4 vdd vss choppern outp chop chopb tgate
 
 * precharge to -vref/2 about the 0.42 v common mode
 * the vrefp side goes through a copy of the vcm tap's 2.5 kohm, so the cmfb's residual

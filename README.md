@@ -22,6 +22,20 @@ No production trim is needed.
                                                     +--> done, range_err, code[5:0]
 ```
 
+## Ports
+
+| port | direction | value |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V |
+| inp, inn | input | signal about a 0.32 V common mode, 100 mVpp differential nominal |
+| outp, outn | output | bandpass output, at most 10 fF per side beyond the on-chip load |
+| vrefp, vrefn | input | bench reference, 0.52 V and 0.12 V, which also feeds the 10 kohm ladder (40 uA) |
+| iref | input | 10 uA pushed into the DAC's reference diode |
+| clk | input | 40 MHz, through a kit buffer |
+| rst_n | input | active-low reset, held low across at least one rising clock edge |
+| done, range_err, code[5:0] | output | calibration status and code |
+| clk_l, rst_l, cmp_l and the *_l sequencer nets | internal | the logic boundary, where cal_logic connects through XSPICE bridges |
+
 ## Results
 
 The table is filled from `signoff run signoff/firgmcal.toml` (build/signoff/firgmcal/report.json).
