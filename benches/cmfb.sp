@@ -186,5 +186,6 @@ if fails > 0
   quit 1
 end
 print pm_deg
+rusage time
 .endc
 .end

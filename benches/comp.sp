@@ -92,5 +92,6 @@ let offset_mv = 1e3 * (trip - reference)
 let reference_mv = 1e3 * reference
 print reference_mv
 print offset_mv
+rusage time
 .endc
 .end

@@ -99,5 +99,6 @@ print v_idac63
 print settle_up
 print settle_down
 print settle_ns
+rusage time
 .endc
 .end

@@ -189,5 +189,6 @@ if fails > 0
   quit 1
 end
 print gain_db
+rusage time
 .endc
 .end

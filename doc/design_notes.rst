@@ -61,6 +61,39 @@ Symmetric, stiffer precharge sources
    the bench reference, vcm tap about 2.5 kohm), and the vrefp precharge path goes through a 2.5 kohm
    rppd copy of the vcm tap's resistance, so the CMFB's residual current moves both outputs alike.
 
+CMFB wind-up during precharge
+   With the slices on the capacitors during precharge, the calibrated code at tt fell from 30 to 7
+   when k was raised by 18%, and f0 went from 17.6 to 13.3 MHz. A hand transient of the calibration
+   deck (every strobe's replica differential, reference and common mode) showed why. The CMFB fought
+   the precharge sources and wound up, and after each release it moved the replica's common mode at
+   the strobe anywhere between 0.397 and 0.433 V. The comparator's threshold moves by about 1.8 mV
+   per mV of that common mode, so at code 8 it read a step of 0.376 V as larger than the 0.401 V
+   reference. The slices are taken off the capacitors again during precharge, with their outputs
+   shorted. The charge that their drains share with the capacitors on release is about 30 mV of the
+   start point, which is the same at every bit and is trimmed into k.
+
+Calibrated f0 at tt
+   Every run below is ``signoff sim signoff/firgmcal.toml cal --corner tt --samples 0`` on
+   schematics.
+
+   ========================================================  ======  =====  ==========
+   state                                                     k       code   f0_mhz
+   ========================================================  ======  =====  ==========
+   first cells, slices on the caps in precharge              0.2122  8      16.64
+   DAC units in weak inversion, replica isolated             0.2122  12     17.20
+   corrected DAC, slices on the caps, 40 kohm ladder         0.2122  28     17.31
+   10 kohm ladder, symmetric precharge                       0.2122  30     17.64
+   same, k raised                                            0.2495  7      13.27
+   slices isolated and shorted during precharge              0.2495  14     14.77
+   ========================================================  ======  =====  ==========
+
+   The trim of k is large (0.2495 against the 0.2122 that the replica equation gives). Most of it is
+   the start-point charge sharing above and the comparator's common-mode sensitivity at a replica
+   common mode near 0.43 V at the strobe. Both are systematic at tt but move with the corner, which is
+   the main risk to f0_calibrated at the other corners. The replica common mode at the strobe still
+   varies by about 30 mV from bit to bit (0.411 to 0.442 V in the last hand run), so individual SAR
+   decisions can still be wrong by an LSB or two.
+
 Transconductor slice, CMFB and bias
 -----------------------------------
 
