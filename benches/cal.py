@@ -79,7 +79,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (tb.BenchError, ValueError, KeyError) as error:
-        tb.fail(error)
+    tb.guarded(main)

@@ -177,3 +177,10 @@ def cycles_of(t_done):
 def fail(error):
     print(f"error: {error}", file=sys.stderr)
     sys.exit(1)
+
+
+def guarded(main):
+    try:
+        main()
+    except (BenchError, ValueError, KeyError) as error:
+        fail(error)

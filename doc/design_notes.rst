@@ -181,3 +181,29 @@ Known misses of these blocks
    the strobe therefore enters the threshold almost twice. The comparator's input capacitance is 118 fF
    in reset and 540 fF while it evaluates. The latch share of the offset was not measured for the final
    sizes.
+
+Findings of the first whole signoff run
+---------------------------------------
+
+These come from one whole ``signoff run signoff/firgmcal.toml`` in CI on a clean clone, on schematics.
+None of them is mended yet, and each is listed in signoff/pending.
+
+Wrong MSB decision at ss_hot
+   At ss_hot f0 is 14.68 MHz at the reset code 32, below the target, yet the calibration ended at
+   code 15 and 12.24 MHz. The first decision must have read the replica step as larger than the
+   reference. The same common-mode sensitivity of the comparator that the trim of k absorbs at tt is
+   the likely cause. Under mismatch at tt the samples split between codes 7 and 14 or 15, so the
+   bit-3 decision is also taken on the wrong side in five of eight samples.
+
+Slow settling after a supply ramp
+   In the startup bench the replica common mode at the first strobe (263 ns after reset release) is
+   197 mV off at tt and 630 mV at ss_cold, and it settles over about 1 us (8 mV at tt by the fourth
+   strobe). The calibration bench starts from a converged operating point and does not see this, so
+   its first decisions are more accurate than after a real power-up. The slow node has not been
+   found yet. The output load slice, whose outputs are shorted, sits 46 to 84 mV from vcm at every
+   corner.
+
+Excess Q at ff_cold
+   ff_cold calibrates to code 1, where the slices' phase lag at 15 MHz is largest (about 3 deg at
+   code 0 against 2 deg at the typical code), and the lead resistors cancel only about 2 deg, so Q
+   reads 3.64 and the gain at f0 1.69 dB.

@@ -1,20 +1,7 @@
 #!/usr/bin/env python3
 import sys, json, os
 
-Z1, Z2 = 0.34, 0.38  # um, kit diffusion lengths at the end and between fingers
-
-
-def junction(w, ng):
-    wf = w / ng
-    if ng % 2:
-        a = wf * (Z1 + (ng - 1) / 2 * Z2)
-        p = 2 * (wf * ((ng - 1) / 2 + 1) + Z1 + (ng - 1) / 2 * Z2)
-        return a, a, p, p
-    a_s = wf * (2 * Z1 + max(0, (ng - 2) / 2) * Z2)
-    a_d = wf * Z2 / 2 * ng
-    p_s = 2 * (wf * (2 + max(ng - 2, 0) / 2) + 2 * Z1 + max(ng - 2, 0) / 2 * Z2)
-    p_d = (wf + Z2) * ng
-    return a_s, a_d, p_s, p_d
+from schlib import junctions as junction
 
 
 def num(x):

@@ -38,12 +38,65 @@ No production trim is needed.
 
 ## Results
 
-The table is filled from `signoff run signoff/firgmcal.toml` (build/signoff/firgmcal/report.json).
-Every figure comes from the schematic, with junction areas and the estimated wire loads of
-spice/wire_loads.spice. No layout exists yet, so no figure is from an extracted netlist, and no figure
-comes from a model.
+Figures from one whole run of `signoff run signoff/firgmcal.toml` in CI on a clean clone
+(report build/signoff/firgmcal/report.json). Every figure is from the schematic, with junction areas
+and the estimated wire loads of spice/wire_loads.spice. No layout exists yet, so no figure is from an
+extracted netlist, and none comes from a model. A row marked pending is listed, with its reason, in
+signoff/pending.
 
-RESULTS_TABLE
+| row | limit | tt | ss_hot | ss_cold | ff_cold | status |
+|---|---|---|---|---|---|---|
+| main_typical, tone.gain_db (dB) | -1.5 to 1.5 | 0.97 | | | | met |
+| main_corners, tone.gain_db (dB) | -1.5 to 1.5 | 0.97 | -3.50 | -0.20 | 0.61 | pending |
+| f0_calibrated, cal.f0_mhz (MHz) | 14.25 to 15.75 | 14.77 | 12.24 | 14.04 | 13.91 | pending |
+| f0_uncalibrated, cal.f0_uncal_mhz (MHz) | reported | 17.95 | 14.68 | 16.79 | 21.09 | reported |
+| cal_cycles, cal.cycles | at most 100 | 52 | 52 | 52 | 52 | met |
+| cal_code, cal.code | 1 to 62 | 14 | 15 | 15 | 1 | met |
+| q_calibrated, cal.q | 2.4 to 3.6 | 3.36 | 3.30 | 3.13 | 3.64 | pending |
+| gain_at_f0, cal.gain_db (dB) | -1.5 to 1.5 | 1.02 | 0.88 | 0.46 | 1.69 | pending |
+| hd3, tone.hd3_dbc (dBc) | at most -35 | -86.4 | -82.2 | -81.2 | -70.8 | met |
+| power_typical, cal.power_mw (mW) | at most 1.2 | 0.855 | | | | met |
+| gm_gain, gm.gain_db (dB) | at least 48 | 52.9 | 49.6 | 53.0 | 53.8 | met |
+| dac_span, dac.span | at least 2.8 | 3.51 | 3.50 | 3.50 | 3.53 | met |
+| cmfb_phase_margin, cmfb.pm_deg (deg) | at least 45 | 52.3 | 54.4 | 56.7 | 48.9 | met |
+| startup_common_mode, startup.cm_error_mv (mV) | at most 25 | 197 | 386 | 630 | 84 | pending |
+
+| row | limit | result | status |
+|---|---|---|---|
+| f0_mismatch, cal.f0_mhz over 8 fixed-seed samples at tt (MHz) | 14.25 to 15.75 | 12.26 to 14.88, 5 samples outside | pending |
+| comparator_offset, comp.offset_mv sigma over 30 samples at tt (mV) | at most 2 | 1.44 | met |
+
+The comp bench runs at tt only, because its one row is a mismatch row at the typical corner. The
+model, logic and flow rows, the layout, the model, the faults and the area are not built yet and are
+listed in signoff/pending.
+
+### CPU time of the benches
+
+From the same run, summed from ngspice's analysis time in every run folder by benches/cpu_times.py.
+
+| bench | runs | CPU minutes |
+|---|---|---|
+| cal | 12 | 82.7 |
+| tone | 4 | 56.7 |
+| startup | 4 | 21.9 |
+| dac | 4 | 0.6 |
+| comp | 30 | 0.3 |
+| cmfb | 4 | 0.2 |
+| gm | 4 | 0.05 |
+| total | | 162.3 |
+
+The spec group took 23 minutes of wall time on 8 cores. The longest single runs are the tone
+transients (13 to 16 CPU minutes each).
+
+## State of the design
+
+Every block is a first cut on transistors. At the typical corner the circuit calibrates itself
+within 52 clock cycles to 14.77 MHz and passes the 15 MHz tone at 0.97 dB, so main_typical is met.
+At the other corners and under mismatch the calibration misses its target, because the comparator's
+threshold moves by about 1.8 mV per mV of the replica's common mode at the strobe, which changes from
+bit to bit. The divider ratio k (0.2495) was trimmed once at tt, and that trim carries a large part
+of this error. doc/design_notes.rst records each failure met and its cause, and doc/design_review.rst
+the review of the plan.
 
 ## Use
 
