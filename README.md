@@ -4,7 +4,7 @@ firgmcal is a self-calibrating second-order Gm-C bandpass channel filter centred
 data receiver of an implanted neuromuscular stimulator. It is built on IHP SG13G2 with sg13_lv devices.
 After reset it measures the Gm/C ratio of a replica integrator against two periods of the 40 MHz
 clock, sets one 6-bit DAC code that every transconductor shares, raises done and holds the code.
-No production trim is needed.
+It is meant to need no production trim.
 
 ```
                  +------------------------------ core ------------------------------+
@@ -21,20 +21,6 @@ No production trim is needed.
                                                     |
                                                     +--> done, range_err, code[5:0]
 ```
-
-## Ports
-
-| port | direction | value |
-|---|---|---|
-| vdd, vss | supply | 1.14 to 1.26 V |
-| inp, inn | input | signal about a 0.32 V common mode, 100 mVpp differential nominal |
-| outp, outn | output | bandpass output, at most 10 fF per side beyond the on-chip load |
-| vrefp, vrefn | input | bench reference, 0.52 V and 0.12 V, which also feeds the 10 kohm ladder (40 uA) |
-| iref | input | 10 uA pushed into the DAC's reference diode |
-| clk | input | 40 MHz, through a kit buffer |
-| rst_n | input | active-low reset, held low across at least one rising clock edge |
-| done, range_err, code[5:0] | output | calibration status and code |
-| clk_l, rst_l, cmp_l and the *_l sequencer nets | internal | the logic boundary, where cal_logic connects through XSPICE bridges |
 
 ## Results
 
@@ -76,17 +62,19 @@ From the same run, summed from ngspice's analysis time in every run folder by be
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| cal | 12 | 82.7 |
-| tone | 4 | 56.7 |
-| startup | 4 | 21.9 |
-| dac | 4 | 0.6 |
+| cal | 12 | 66.2 |
+| tone | 4 | 47.8 |
+| startup | 4 | 16.4 |
+| dac | 4 | 0.5 |
 | comp | 30 | 0.3 |
-| cmfb | 4 | 0.2 |
+| cmfb | 4 | 0.1 |
 | gm | 4 | 0.05 |
-| total | | 162.3 |
+| total | | 131.3 |
 
-The spec group took 23 minutes of wall time on 8 cores. The longest single runs are the tone
-transients (13 to 16 CPU minutes each).
+The spec group took 18.5 minutes of wall time on 8 cores, and the build and tests before it take
+about a minute. The longest single runs are the tone transients (11 to 13 CPU minutes each). An
+earlier whole run of the same circuits took 162 CPU minutes and 23 minutes of wall time, so these
+times vary by about a quarter from run to run.
 
 ## State of the design
 
@@ -97,6 +85,20 @@ threshold moves by about 1.8 mV per mV of the replica's common mode at the strob
 bit to bit. The divider ratio k (0.2495) was trimmed once at tt, and that trim carries a large part
 of this error. doc/design_notes.rst records each failure met and its cause, and doc/design_review.rst
 the review of the plan.
+
+## Ports
+
+| port | direction | value |
+|---|---|---|
+| vdd, vss | supply | 1.14 to 1.26 V |
+| inp, inn | input | signal about a 0.32 V common mode, 100 mVpp differential nominal |
+| outp, outn | output | bandpass output, at most 10 fF per side beyond the on-chip load |
+| vrefp, vrefn | input | bench reference, 0.52 V and 0.12 V, which also feeds the 10 kohm ladder (40 uA) |
+| iref | input | 10 uA pushed into the DAC's reference diode |
+| clk | input | 40 MHz, through a kit buffer |
+| rst_n | input | active-low reset, held low across at least one rising clock edge |
+| done, range_err, code[5:0] | output | calibration status and code |
+| clk_l, rst_l, cmp_l and the *_l sequencer nets | internal | the logic boundary, where cal_logic connects through XSPICE bridges |
 
 ## Use
 
