@@ -1,5 +1,3 @@
-import sys
-
 import measure
 import testbench as tb
 
@@ -9,7 +7,7 @@ STOP = 1.75e-6
 
 def response(env, code):
     values = tb.run(env, f"ac{code}", tb.ac_deck(env, code))
-    tb.need(values, ["iref_v", "supply_a", "ac_points"], f"ac{code}")
+    tb.need(values, ["iref_v", "ac_points"], f"ac{code}")
     table = measure.read_table(env["dir"] / f"ac{code}.dat", ["frequency", "h"])
     fit = measure.fit_bandpass(table["frequency"].real, table["h"])
     return values, fit
@@ -23,7 +21,7 @@ def calibration_deck(env):
         *tb.includes(env, logic=True),
         *tb.supplies(vdd),
         *tb.input_sources(),
-        *tb.logic_sources(vdd, STOP),
+        *tb.logic_sources(vdd),
         ".control",
         "set num_threads=1",
         "save v(done) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(iref)"
@@ -55,8 +53,7 @@ def main():
 
     values = tb.run(env, "calibration", calibration_deck(env))
     tb.need(values, ["iref_v", "t_done", "t_release", "start_v", "supply_a"], "calibration")
-    values["vdd"] = env["vdd"]
-    code = tb.code_of(values)
+    code = tb.code_of(values, env["vdd"])
 
     after, fit_after = response(env, code)
 

@@ -82,7 +82,7 @@ def code_sources(vdd, code):
     return lines
 
 
-def logic_sources(vdd, stop):
+def logic_sources(vdd):
     # clock edges of 0.5 ns through 100 ohm, reset released between two rising edges
     return [
         "* clock, reset and the sequencer",
@@ -147,7 +147,6 @@ def ac_deck(env, code, load_farad=10e-15):
         "set num_threads=1",
         "op",
         "echo result iref_v $&v(iref)",
-        "echo result supply_a $&i(vsup)",
         "ac dec 400 2meg 80meg",
         "let h = (v(outp) - v(outn)) / (v(inp) - v(inn))",
         "set wr_singlescale",
@@ -160,9 +159,9 @@ def ac_deck(env, code, load_farad=10e-15):
     ]
 
 
-def code_of(values):
+def code_of(values, vdd):
     bits = [values[f"code{i}_v"] for i in range(6)]
-    return sum((bit > values["vdd"] / 2) << i for i, bit in enumerate(bits))
+    return sum((bit > vdd / 2) << i for i, bit in enumerate(bits))
 
 
 def cycles_of(t_done):

@@ -17,7 +17,7 @@ def tone_deck(env, stop):
         *tb.includes(env, logic=True),
         *tb.supplies(vdd),
         *tb.input_sources(PEAK, FREQUENCY),
-        *tb.logic_sources(vdd, stop),
+        *tb.logic_sources(vdd),
         ".control",
         "set num_threads=1",
         "save v(done) v(inp) v(inn) v(outp) v(outn) v(iref)",
