@@ -49,7 +49,7 @@ Precharge fought by the replica CMFB
 
 Slices taken off the capacitors during precharge
    The first fix took the slices off the capacitors while pre was high and shorted their outputs to
-   each other. A hand transient of the same calibration deck (waveforms of the replica nodes) showed
+   each other. A hand rerun of the tt calibration deck on schematics (waveforms of the replica nodes) showed
    two new errors. On release the slices' own drain capacitance, about 0.24 pF a side at the common
    mode, shared its charge with the capacitors at 0.32 V and 0.52 V and moved the start point by
    about 30 mV. Each precharge also dumped about 0.36 pC into the vcm tap, which then took more than
@@ -63,8 +63,8 @@ Symmetric, stiffer precharge sources
 
 CMFB wind-up during precharge
    With the slices on the capacitors during precharge, the calibrated code at tt fell from 30 to 7
-   when k was raised by 18%, and f0 went from 17.6 to 13.3 MHz. A hand transient of the calibration
-   deck (every strobe's replica differential, reference and common mode) showed why. The CMFB fought
+   when k was raised by 18%, and f0 went from 17.6 to 13.3 MHz. A hand rerun of the tt calibration
+   deck on schematics (every strobe's replica differential, reference and common mode) showed why. The CMFB fought
    the precharge sources and wound up, and after each release it moved the replica's common mode at
    the strobe anywhere between 0.397 and 0.433 V. The comparator's threshold moves by about 1.8 mV
    per mV of that common mode, so at code 8 it read a step of 0.376 V as larger than the 0.401 V
@@ -97,6 +97,10 @@ Calibrated f0 at tt
 Transconductor slice, CMFB and bias
 -----------------------------------
 
+Figures in this section come from the gm and cmfb decks (``signoff sim signoff/firgmcal.toml gm
+--corner CORNER``, and the same for cmfb) and, for the bias voltages and mirror currents, from hand
+operating-point sweeps of the leaf cells. All are on schematics.
+
 Too little gain from a plain NMOS cascode
    The kit's lv NMOS has an Early voltage of about 1 V at a Vds of 0.15 V, so a plain folded cascode
    was estimated at 38 dB against the 48 dB of gm_gain. Each NMOS cascode is now regulated by a
@@ -117,7 +121,7 @@ Output common mode off by tens of millivolts
    The output common mode first sat at 0.26 V and then at 0.395 V against 0.32 V. The vbn mirror ran
    at a Vsd of 0.93 V against 0.24 V in the slice (6% more current), and the CMFB diode and the
    steering devices differ in Vds. A PMOS cascode (MPNC), a boosted sink replica and a trimmed diode
-   width brought tt within 6 mV. ss_cold is still about 40 mV high.
+   width brought tt within 6 mV, and ss_cold stayed about 20 mV high (next but one entry).
 
 Booster bandwidth sets the Gm phase
    With a 1 uA booster the Gm phase at 15 MHz was -3.9 deg at code 0. A one-unit booster tail brought it
@@ -150,6 +154,10 @@ Output common mode 20 mV high at ss_cold
 DAC, comparator, switches and divider
 -------------------------------------
 
+Figures in this section come from the dac and comp decks through ``signoff sim`` (comp over 30
+fixed-seed samples at tt) and, for the switch resistance and the comparator's common-mode
+sensitivity and input capacitance, from hand ngspice runs of the leaf cells. All are on schematics.
+
 DAC units in deep weak inversion
    The first DAC units (2 um by 1 um) sat at a VGS of 0.25 V, where drain-induced barrier lowering made
    code 0 give 20.2 uA instead of 15 uA. The units are now 0.5 um by 4 um, and code 0 gives 15.8 uA at
@@ -181,6 +189,23 @@ Known misses of these blocks
    the strobe therefore enters the threshold almost twice. The comparator's input capacitance is 118 fF
    in reset and 540 fF while it evaluates. The latch share of the offset was not measured for the final
    sizes.
+
+Calibration and tone benches
+----------------------------
+
+Tone at twice the specified level
+   The first tone run at tt printed input_vpp_mv = 200, because the bench split the differential peak
+   wrongly between the two inputs. Each side now carries a quarter of the 100 mVpp, and the bench
+   prints the measured input level beside its figures.
+
+Warnings read as failures
+   The first calibration run stopped on "Dynamic gmin stepping failed", a warning after which ngspice
+   had found the operating point by source stepping. The bench now fails on errors, failed measures,
+   time-step and matrix failures and aborted runs, and not on convergence-aid warnings.
+
+Unsupported measure forms
+   ``meas ... find v(a,b)`` and ``$&length(h)`` are not accepted in a control block. The differential
+   is made with ``let`` first and the length is stored in a vector before it is echoed.
 
 Findings of the first whole signoff run
 ---------------------------------------

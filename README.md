@@ -78,9 +78,9 @@ times vary by about a quarter from run to run.
 
 ## State of the design
 
-Every block is a first cut on transistors. At the typical corner the circuit calibrates itself
-within 52 clock cycles to 14.77 MHz and passes the 15 MHz tone at 0.97 dB, so main_typical is met.
-At the other corners and under mismatch the calibration misses its target, because the comparator's
+Every block is a first cut on transistors. In the CI run above (schematics) the circuit calibrates
+itself at the typical corner within 52 clock cycles to 14.77 MHz and passes the 15 MHz tone at
+0.97 dB, so main_typical is met. At the other corners and under mismatch the calibration misses its target, because the comparator's
 threshold moves by about 1.8 mV per mV of the replica's common mode at the strobe, which changes from
 bit to bit. The divider ratio k (0.2495) was trimmed once at tt, and that trim carries a large part
 of this error. doc/design_notes.rst records each failure met and its cause, and doc/design_review.rst
