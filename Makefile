@@ -8,7 +8,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 COSIM = build/cosim/cal_logic_cosim.so
 CONFIG = signoff/firgmcal.toml
 
-.PHONY: all netlists cosim test main signoff comp-mismatch cal-mismatch clean
+.PHONY: all netlists cosim test main signoff rules comp-mismatch cal-mismatch clean
 
 all: netlists cosim
 
@@ -40,6 +40,16 @@ main: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# the project's own measure of LU.b and the wide-line spacing rules, beside the kit's deck
+CORE_GDS = build/layout/core.gds
+
+rules:
+	@test -s $(CORE_GDS) || { echo "error: $(CORE_GDS) is missing, so the layout rules cannot run" >&2; exit 1; }
+	@status=0; \
+	python3 layout/rules/latchup.py $(CORE_GDS) core || status=1; \
+	python3 layout/rules/wide_spacing.py $(CORE_GDS) core || status=1; \
+	exit $$status
 
 # longer sweeps than CI runs
 comp-mismatch: all

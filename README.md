@@ -123,6 +123,7 @@ same and runs the pytest suite in tests/. `make signoff` runs every bench at eve
 | Verilator | compiles rtl/ into the d_cosim library through ngspice's vlnggen script |
 | xschem | netlists the leaf cells in xschem/ |
 | Python 3 with NumPy and pytest | the command benches and the measurement code |
+| KLayout Python module | the project's own layout rule scripts in layout/rules |
 | IHP SG13G2 PDK | device models, rppd, cap_cmim and the sg13g2 standard cells, in $PDK_ROOT/ihp-sg13g2 |
 
 ## Layout of the repository
@@ -133,6 +134,7 @@ same and runs the pytest suite in tests/. `make signoff` runs every bench at eve
 | spice/ | levels above the leaves: filter, replica, core, firgmcal, the wire loads and the sequencer's XSPICE wrapper |
 | rtl/ | cal_logic, the SAR sequencer, and its one-vector wrapper for d_cosim |
 | benches/ | signoff benches (decks and command benches), the measurement code and the CPU-time report |
-| tests/ | pytest tests of the measurement code and of the sequencer in ngspice |
+| layout/rules/ | the project's own measure of LU.b and the wide-line spacing rules (`make rules` on build/layout/core.gds) |
+| tests/ | pytest tests of the measurement code, the layout rule scripts and the sequencer in ngspice |
 | signoff/ | the signoff configuration, the locked limits and the pending list |
 | doc/ | design review, design notes |
