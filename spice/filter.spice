@@ -37,10 +37,9 @@ xc2p c2p vss cap_cmim w=27.8u l=27.8u
 xr2n n2n c2n vss rppd w=2u l=2.4u b=0
 xc2n c2n vss cap_cmim w=27.8u l=27.8u
 
-* fixed output load, one slice input on each side
-* its outputs are shorted so that it never rails and its input capacitance stays that of a working slice
-xload vdd vss n1p n1n load load vbp vbpc vbnc vbn cml gm_slice
-xcml vdd vss load load vcm cml vbp cmfb
+* fixed output load, the input pairs and tails of one slice on diodes
+* it has no output and no cmfb, so it can neither rail nor amplify node 1's offset
+xload vdd vss n1p n1n vbp load
 
 * idle copies of the comparator, so that node 1 and node 2 carry the replica's comparator load
 xidle2 vdd vss n2p n2n vcm vcm vss idle2p idle2n comparator

@@ -149,9 +149,9 @@ def bias():
     d = [
         mos("pmos", "M0", "idac", "vbp", "vdd", "vdd", 7 * w, l, 7 * ng, note="seven units take the dac current"),
         res("R0", "idac", "vbp", "vss", 1, 8, note="isolates the dac output, well inside the diode loop damping limit"),
-        mos("pmos", "MPN", "xpn", "vbp", "vdd", "vdd", 2 * w, l, 2 * ng, note="two units"),
-        mos("pmos", "MPNC", "vbn", "vbpc", "xpn", "vdd", u["pc_w"] * 2 / 3, u["pc_l"], 2, note="matches the folded branch vsd"),
-        mos("nmos", "MBC", "vbn", "gyc", "zn", "vss", u["nc_w"] * 2 / 3, u["nc_l"], 2, note="cascode replica, boosted like the slice"),
+        mos("pmos", "MPN", "xpn", "vbp", "vdd", "vdd", 4 * w, l, 4 * ng, note="four units, so the vbn line keeps up with a code step"),
+        mos("pmos", "MPNC", "vbn", "vbpc", "xpn", "vdd", u["pc_w"] * 4 / 3, u["pc_l"], 4, note="matches the folded branch vsd"),
+        mos("nmos", "MBC", "vbn", "gyc", "zn", "vss", u["nc_w"] * 4 / 3, u["nc_l"], 4, note="cascode replica, boosted like the slice"),
         mos("pmos", "MYT", "ys", "vbp", "vdd", "vdd", u["ax_tail_w"] / 4, u["unit_l"], note="booster tail, quarter unit"),
         mos("pmos", "MYA", "gyc", "zn", "ys", "vdd", u["ax_w"] / 2, u["ax_l"], note="booster input, half of the slice"),
         mos("pmos", "MYB", "ym", "vbnc", "ys", "vdd", u["ax_w"] / 2, u["ax_l"], note="booster reference"),
@@ -159,13 +159,17 @@ def bias():
         mos("nmos", "MYO", "gyc", "ym", "vss", "vss", u["axm_w"] / 4, u["axm_l"], note="booster output"),
         res("RDT", "vdd", "vbnc", "vss", 0.5, u["div_top_l"], note="vbnc divider, 0.14 vdd keeps both nmos of the stack saturated"),
         res("RDB", "vbnc", "vss", "vss", 0.5, u["div_bot_l"], note="divider bottom"),
-        mos("nmos", "MB", "zn", "vbn", "vss", "vss", u["nunit_w"] * 2, u["sink_l"], 4, note="sink replica, drain held at vbnc"),
+        mos("nmos", "MB", "zn", "vbn", "vss", "vss", u["nunit_w"] * 4, u["sink_l"], 8, note="sink replica, drain held at vbnc"),
         mos("pmos", "MPS", "vgc", "vbp", "vdd", "vdd", w, l, ng, note="one unit"),
         mos("nmos", "MST", "vgc", "vgc", "vx", "vss", u["nc_w"] / 3, u["nc_l"], note="self-cascode reference for the vbpc current"),
         mos("nmos", "MSB", "vx", "vgc", "vss", "vss", u["sc_bot_w"], u["sc_bot_l"], note="self-cascode bottom, 0.17 v at one unit"),
         mos("nmos", "MQT", "vbpc", "vgc", "zq", "vss", u["nc_w"] / 3, u["nc_l"], note="copy of the self-cascode top, one unit"),
         mos("nmos", "MQB", "zq", "vgc", "vss", "vss", u["sc_bot_w"], u["sc_bot_l"], note="copy of the self-cascode bottom"),
         mos("pmos", "MPD", "vbpc", "vbpc", "vdd", "vdd", u["pd_w"], u["pd_l"], note="long diode, 0.2 v over the cascode vsg"),
+        mos("pmos", "MUP", "st", "vbp", "vdd", "vdd", w / 8, l, note="start-up sense, eighth of a unit"),
+        mos("nmos", "MUN", "st", "vbn", "vss", "vss", u["nunit_w"] / 4, u["sink_l"], note="quarter sink unit, pulls st low once vbn is up"),
+        mos("nmos", "MUS", "vbpc", "st", "vbn", "vss", 1, 2, note="start-up path from vbpc into the vbn line, so vbpc stops at vbn"),
+        mos("nmos", "MUV", "vdd", "st", "vbn", "vss", 1, 1, note="start-up follower, charges the vbn line"),
     ]
     return ports, d
 
