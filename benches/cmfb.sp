@@ -1,4 +1,9 @@
-common-mode loop gain of node 1, node 2 and the replica by tian's method at codes 0 and 63
+common-mode loop gain of node 1, node 2 and the replica in the core, by tian's method at codes 0 and 63
+.include ../spice/wire_loads.spice
+.include ../spice/sampler.spice
+.include ../spice/filter.spice
+.include ../spice/replica.spice
+.include ../spice/core.spice
 
 .param code=63
 .param u1=0 i1=0 u2=0 i2=0 ur=0 ir=0
@@ -7,52 +12,31 @@ vsupply vdd 0 {vdd}
 * dac from the 10 ua bench reference at .param code
 .include dac_code.inc
 xbias vdd 0 idac vbp vbpc vbn vbnc bias
-vcm cm 0 0.32
-vrep rep 0 0.42
 
-* node 1, five slices and five cmfbs, inputs on the node as the damping slice has them
-x1a vdd 0 n1p n1n n1n n1p vbp vbpc vbnc vbn c1a gm_slice
-x1b vdd 0 n1p n1n n1n n1p vbp vbpc vbnc vbn c1b gm_slice
-x1c vdd 0 n1p n1n n1n n1p vbp vbpc vbnc vbn c1c gm_slice
-x1d vdd 0 n1p n1n n1n n1p vbp vbpc vbnc vbn c1d gm_slice
-x1e vdd 0 n1p n1n n1n n1p vbp vbpc vbnc vbn c1e gm_slice
-xf1a vdd 0 s1p s1n cm c1a vbp cmfb
-xf1b vdd 0 s1p s1n cm c1b vbp cmfb
-xf1c vdd 0 s1p s1n cm c1c vbp cmfb
-xf1d vdd 0 s1p s1n cm c1d vbp cmfb
-xf1e vdd 0 s1p s1n cm c1e vbp cmfb
-xc1p n1p 0 cap_cmim w=25.8u l=25.8u
-xc1n n1n 0 cap_cmim w=25.8u l=25.8u
-xk1p n1p 0 cap_cmim w=11.5u l=11.5u
-xk1n n1n 0 cap_cmim w=11.5u l=11.5u
+* references from the ladder, the replica's k taps left open and its inputs held at vcm
+vrefp refps 0 0.52
+rrefp refps vrefp 50
+vrefn refns 0 0.12
+rrefn refns vrefn 50
+xdivider vrefp vrefn 0 vcm vcmr ktp ktn vrst prep pren divider
 
-* node 2, three slices fed back from their own node
-x2a vdd 0 n2p n2n n2n n2p vbp vbpc vbnc vbn c2a gm_slice
-x2b vdd 0 n2p n2n n2n n2p vbp vbpc vbnc vbn c2b gm_slice
-x2c vdd 0 n2p n2n n2n n2p vbp vbpc vbnc vbn c2c gm_slice
-xf2a vdd 0 s2p s2n cm c2a vbp cmfb
-xf2b vdd 0 s2p s2n cm c2b vbp cmfb
-xf2c vdd 0 s2p s2n cm c2c vbp cmfb
-xc2p n2p 0 cap_cmim w=27.8u l=27.8u
-xc2n n2n 0 cap_cmim w=27.8u l=27.8u
-xk2p n2p 0 cap_cmim w=11.5u l=11.5u
-xk2n n2n 0 cap_cmim w=11.5u l=11.5u
+* filter input at vcm through 1 kohm, 10 fF beyond each output
+rinp vcm inp 1k
+rinn vcm inn 1k
+cloadp n1p 0 10f
+cloadn n1n 0 10f
 
-* replica, inputs at vcm through the switch resistance, outputs at 0.42 v
-rrp cm rip 1.5k
-rrn cm rin 1.5k
-x3a vdd 0 rip rin nrp nrn vbp vbpc vbnc vbn c3a gm_slice
-x3b vdd 0 rip rin nrp nrn vbp vbpc vbnc vbn c3b gm_slice
-x3c vdd 0 rip rin nrp nrn vbp vbpc vbnc vbn c3c gm_slice
-xf3a vdd 0 s3p s3n rep c3a vbp cmfb
-xf3b vdd 0 s3p s3n rep c3b vbp cmfb
-xf3c vdd 0 s3p s3n rep c3c vbp cmfb
-xc3p nrp 0 cap_cmim w=27.8u l=27.8u
-xc3n nrn 0 cap_cmim w=27.8u l=27.8u
-xk3p nrp 0 cap_cmim w=11.5u l=11.5u
-xk3n nrn 0 cap_cmim w=11.5u l=11.5u
+* replica in its integration window, chopper still, so its cmfb alone holds the common mode
+vpre pre 0 0
+vpreb preb 0 {vdd}
+vchop chop 0 0
+vchopb chopb 0 {vdd}
 
-* loop probes between each node and its cmfb sense inputs, zero unless the case is measured
+xdut vdd 0 inp inn n1p n1n n2p n2n s1p s1n s2p s2n nrp nrn srp srn topp topn
++ vbp vbpc vbnc vbn vcm vcmr vcm vcm vrst vrefp vrefn prep pren pre preb chop chopb core
+xwires 0 n1p n1n n2p n2n nrp nrn topp topn vbp vbpc vbnc vbn core_wires
+
+* loop probes between each node and its cmfb sense ports, zero unless the case is measured
 vp1p n1p s1p dc 0 ac {u1}
 vp1n n1n s1n dc 0 ac {u1}
 ip1p 0 n1p dc 0 ac {i1}
@@ -61,11 +45,10 @@ vp2p n2p s2p dc 0 ac {u2}
 vp2n n2n s2n dc 0 ac {u2}
 ip2p 0 n2p dc 0 ac {i2}
 ip2n 0 n2n dc 0 ac {i2}
-vp3p nrp s3p dc 0 ac {ur}
-vp3n nrn s3n dc 0 ac {ur}
+vp3p nrp srp dc 0 ac {ur}
+vp3n nrn srn dc 0 ac {ur}
 ip3p 0 nrp dc 0 ac {ir}
 ip3n 0 nrn dc 0 ac {ir}
-
 .control
 set num_threads=1
 let pm_deg = 1e3
@@ -138,9 +121,23 @@ foreach code 63 0
     let tph = 180/pi*cph(t)
     meas ac ugf when tmag=1 fall=1
     meas ac phase_at_ugf find tph when tmag=1 fall=1
-    let margin = 180 + phase_at_ugf
+    let wrapped = phase_at_ugf
+    while wrapped > 180
+      let wrapped = wrapped - 360
+    end
+    while wrapped <= -180
+      let wrapped = wrapped + 360
+    end
+    let margin = 180 - abs(wrapped)
     let t0 = db(tmag[0])
     let p0 = abs(tph[0])
+
+    * an opened node's common mode still returns through the other node's slices, so its return
+    * ratio at low frequency is real but may be of either sign, and the margin is read at the crossover
+    if p0 > 90
+      let p0 = abs(p0 - 180)
+    end
+    echo case $case code $code dc_gain_db $&t0 dc_phase_deg $&p0
     if margin < 0
       let fails = fails + 1
     end

@@ -66,10 +66,10 @@ let cm63_mv = 0
 let cm0_mv = 0
 let ls = 0
 let ss = 0
-let gm22_us = 0
-let gm22_dc_us = 0
+let gm32_us = 0
+let gm32_dc_us = 0
 let gm_ls_error_pct = 0
-let gm_phase_deg = 0
+let gm_phase32_deg = 0
 
 foreach code 63 0
   if $code = 63
@@ -124,8 +124,8 @@ foreach code 63 0
   end
 end
 
-* typical code, gm, current and large-signal error
-alterparam code=22
+* reset code, gm, current and large-signal error
+alterparam code=32
 alterparam rdiff=1k
 reset
 op
@@ -142,7 +142,7 @@ let ls = (idiff[2] - idiff[0])/0.085
 dc vin -0.0005 0.0005 0.0005
 let idiff = (v(np) - v(nn))/1k
 let ss = (idiff[2] - idiff[0])/0.001
-let gm22_dc_us = 1e6*ss
+let gm32_dc_us = 1e6*ss
 let gm_ls_error_pct = 100*(ls/ss - 1)
 if ss < 10u
   let fails = fails + 1
@@ -152,8 +152,8 @@ alterparam rdiff=1e12
 reset
 ac lin 1 15meg 15meg
 let gm = i(vsensep) - i(vsensen)
-let gm22_us = 1e6*mag(gm)
-let gm_phase_deg = 180/pi*cph(gm)
+let gm32_us = 1e6*mag(gm)
+let gm_phase32_deg = 180/pi*cph(gm)
 
 let headroom_tail_a_mv = ha
 let headroom_tail_b_mv = hb
@@ -161,7 +161,7 @@ let headroom_cascode_mv = hc
 let headroom_sink_mv = hs
 print gain63_db gain0_db gm63_us gm0_us gm_phase63_deg gm_phase0_deg cm63_mv cm0_mv
 print i_slice_ua i_cmfb_ua i_tail_a_ua i_tail_b_ua i_branch_ua i_sink_ua i_steer_ua
-print gm22_us gm22_dc_us gm_ls_error_pct gm_phase_deg
+print gm32_us gm32_dc_us gm_ls_error_pct gm_phase32_deg
 print headroom_tail_a_mv headroom_tail_b_mv headroom_cascode_mv headroom_sink_mv
 if fails > 0
   echo "gm bench: $&fails figures out of range, run void"

@@ -1,5 +1,6 @@
 firgmcal start-up from a supply ramp
 .include ../spice/wire_loads.spice
+.include ../spice/sampler.spice
 .include ../spice/filter.spice
 .include ../spice/replica.spice
 .include ../spice/core.spice
@@ -41,12 +42,12 @@ rrst rsts rst_n 100
 .control
 set num_threads=1
 save v(done) v(xdut.strobe) v(xdut.vcm) v(xdut.vcmr) v(outp) v(outn)
-+ v(xdut.xcore.xfilter.n2p) v(xdut.xcore.xfilter.n2n) v(xdut.xcore.xfilter.load)
++ v(xdut.n2p) v(xdut.n2n) v(xdut.xcore.xfilter.load)
 + v(xdut.xcore.xreplica.slicep) v(xdut.xcore.xreplica.slicen)
 tran 0.1n 1.75u 0 0.2n
 
 let node1 = (v(outp) + v(outn)) / 2 - v(xdut.vcm)
-let node2 = (v(xdut.xcore.xfilter.n2p) + v(xdut.xcore.xfilter.n2n)) / 2 - v(xdut.vcm)
+let node2 = (v(xdut.n2p) + v(xdut.n2n)) / 2 - v(xdut.vcm)
 let load = v(xdut.xcore.xfilter.load) - v(xdut.vcm)
 let replica = (v(xdut.xcore.xreplica.slicep) + v(xdut.xcore.xreplica.slicen)) / 2 - v(xdut.vcmr)
 

@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["wire_loads", "filter", "replica", "core", "firgmcal"]
+LEVELS = ["wire_loads", "sampler", "filter", "replica", "core", "firgmcal"]
 COSIM = ROOT / "build" / "cosim" / "cal_logic_cosim.so"
 
 CLOCK_PERIOD = 25e-9

@@ -1,6 +1,8 @@
 * drawn core: filter and replica
 
-.subckt core vdd vss inp inn outp outn repp repn vbp vbpc vbnc vbn vcm vcmr vtp vtn vrefp pre preb chop chopb
-xfilter vdd vss inp inn outp outn vbp vbpc vbnc vbn vcm filter
-xreplica vdd vss repp repn vbp vbpc vbnc vbn vcmr vcm vtp vtn vrefp pre preb chop chopb replica
+.subckt core vdd vss inp inn outp outn n2p n2n s1p s1n s2p s2n repp repn srp srn topp topn
++ vbp vbpc vbnc vbn vcm vcmr vtp vtn vrst vrefp vrefn prep pren pre preb chop chopb
+xfilter vdd vss inp inn outp outn n2p n2n s1p s1n s2p s2n vbp vbpc vbnc vbn vcm vrst vrefp vrefn filter
+xreplica vdd vss repp repn srp srn topp topn vbp vbpc vbnc vbn vcmr vcm vtp vtn vrst vrefp vrefn
++ prep pren pre preb chop chopb replica
 .ends core

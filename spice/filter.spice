@@ -1,29 +1,30 @@
 * second-order gm-c bandpass, node 1 (n1p, n1n) is the output
+* every cmfb senses its node through s1* or s2*, which the level above joins to the node
 
-.subckt filter vdd vss inp inn n1p n1n vbp vbpc vbnc vbn vcm
+.subckt filter vdd vss inp inn n1p n1n n2p n2n s1p s1n s2p s2n vbp vbpc vbnc vbn vcm vrst vrefp vrefn
 * gm1, input to node 1
 xgm1 vdd vss inp inn n1p n1n vbp vbpc vbnc vbn cm1 gm_slice
-xcm1 vdd vss n1p n1n vcm cm1 vbp cmfb
+xcm1 vdd vss s1p s1n vcm cm1 vbp cmfb
 
 * gm2, node 1 onto itself as the damping resistor
 xgm2 vdd vss n1p n1n n1n n1p vbp vbpc vbnc vbn cm2 gm_slice
-xcm2 vdd vss n1n n1p vcm cm2 vbp cmfb
+xcm2 vdd vss s1p s1n vcm cm2 vbp cmfb
 
 * gm3, node 2 back to node 1, inverted
 xgm3a vdd vss n2p n2n n1n n1p vbp vbpc vbnc vbn cm3a gm_slice
-xcm3a vdd vss n1n n1p vcm cm3a vbp cmfb
+xcm3a vdd vss s1p s1n vcm cm3a vbp cmfb
 xgm3b vdd vss n2p n2n n1n n1p vbp vbpc vbnc vbn cm3b gm_slice
-xcm3b vdd vss n1n n1p vcm cm3b vbp cmfb
+xcm3b vdd vss s1p s1n vcm cm3b vbp cmfb
 xgm3c vdd vss n2p n2n n1n n1p vbp vbpc vbnc vbn cm3c gm_slice
-xcm3c vdd vss n1n n1p vcm cm3c vbp cmfb
+xcm3c vdd vss s1p s1n vcm cm3c vbp cmfb
 
 * gm4, node 1 to node 2
 xgm4a vdd vss n1p n1n n2p n2n vbp vbpc vbnc vbn cm4a gm_slice
-xcm4a vdd vss n2p n2n vcm cm4a vbp cmfb
+xcm4a vdd vss s2p s2n vcm cm4a vbp cmfb
 xgm4b vdd vss n1p n1n n2p n2n vbp vbpc vbnc vbn cm4b gm_slice
-xcm4b vdd vss n2p n2n vcm cm4b vbp cmfb
+xcm4b vdd vss s2p s2n vcm cm4b vbp cmfb
 xgm4c vdd vss n1p n1n n2p n2n vbp vbpc vbnc vbn cm4c gm_slice
-xcm4c vdd vss n2p n2n vcm cm4c vbp cmfb
+xcm4c vdd vss s2p s2n vcm cm4c vbp cmfb
 
 * integrating caps with lead resistors
 * the lead resistors (about 350 ohm) put a zero that cancels the slices' phase lag of about 2 deg at f0
@@ -42,9 +43,7 @@ xc2n c2n vss cap_cmim w=27.8u l=27.8u
 xload vdd vss n1p n1n load load vbp vbpc vbnc vbn cml gm_slice
 xcml vdd vss load load vcm cml vbp cmfb
 
-* idle copies of the comparator, so that node 1 and node 2 carry the replica's comparator load
-xidle2 vdd vss n2p n2n vcm vcm vss idle2p idle2n comparator
-xidle1 vdd vss n1p n1n vcm vcm vss idle1p idle1n comparator
-
-xwires vss n1p n1n n2p n2n vbp vbpc vbnc vbn filter_wires
+* idle copies of the sampling network, so that node 1 and node 2 carry the replica's comparator load
+xidle1 vdd vss n1p n1n vrst vrefp vrefn sampler_idle
+xidle2 vdd vss n2p n2n vrst vrefp vrefn sampler_idle
 .ends filter

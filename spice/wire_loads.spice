@@ -1,30 +1,24 @@
-* estimated wire loads of the core, dropped once the core is drawn and extracted
+* estimated wire loads of the core, at its ports, used only while the core is schematic
 * plain capacitors because these stand for routing, not for designed parts
 
-.subckt filter_wires vss n1p n1n n2p n2n vbp vbpc vbnc vbn
-* integrating nodes, about 60 um of metal 2 each
-cn1p n1p vss 12f
-cn1n n1n vss 12f
+.subckt core_wires vss n1p n1n n2p n2n repp repn topp topn vbp vbpc vbnc vbn
+* integrating nodes, about 60 um of metal 2 each, and the output pins
+cn1p n1p vss 17f
+cn1n n1n vss 17f
 cn2p n2p vss 10f
 cn2n n2n vss 10f
 
-* output pins to the load
-coutp n1p vss 5f
-coutn n1n vss 5f
+* replica caps with the chopper and slice outputs between them
+crepp repp vss 14f
+crepn repn vss 14f
 
-* bias lines across eight slices
+* top plates out to the comparator
+ctopp topp vss 8f
+ctopn topn vss 8f
+
+* bias lines across eleven slices
 cvbp vbp vss 40f
 cvbpc vbpc vss 30f
 cvbnc vbnc vss 30f
 cvbn vbn vss 30f
-.ends filter_wires
-
-.subckt replica_wires vss outp outn slicep slicen inp inn
-* integrating nodes, the chopper sits between slice and cap
-coutp outp vss 10f
-coutn outn vss 10f
-cslicep slicep vss 4f
-cslicen slicen vss 4f
-cinp inp vss 4f
-cinn inn vss 4f
-.ends replica_wires
+.ends core_wires
