@@ -2,7 +2,7 @@ import measure
 import testbench as tb
 
 RESET_CODE = 32
-STOP = 1.75e-6
+STOP = 1.55e-6
 
 
 def response(env, code):
@@ -16,7 +16,9 @@ def response(env, code):
 def calibration_deck(env):
     vdd = env["vdd"]
     half = vdd / 2
-    return [
+    bits = range(1, 7)
+    probes = {"vcm": "v(xdut.vcm)", "vrefp": "v(vrefp)", "ktap": "v(xdut.vtp) - v(xdut.vtn)"}
+    lines = [
         "firgmcal calibration transient",
         *tb.includes(env, logic=True),
         *tb.supplies(vdd),
@@ -25,25 +27,51 @@ def calibration_deck(env):
         ".control",
         "set num_threads=1",
         "save v(done) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(iref)"
-        " v(xdut.pre) v(xdut.repp) v(xdut.repn) v(xdut.strobe) i(vsup)",
+        " v(xdut.pre) v(xdut.repp) v(xdut.repn) v(xdut.strobe) i(vsup)"
+        " v(xdut.vcm) v(vrefp) v(xdut.vtp) v(xdut.vtn)",
         f"tran 0.1n {STOP} 0 0.2n",
         "meas tran iref_v find v(iref) at=0",
         f"meas tran t_done when v(done)={half} rise=1",
-        f"meas tran t_release when v(xdut.pre)={half} fall=1",
         "let repd = v(xdut.repp) - v(xdut.repn)",
-        "meas tran start_v find repd at=$&t_release",
+        *[f"let {name} = {expression}" for name, expression in probes.items()],
+    ]
+
+    # each release and strobe of the six bits
+    for bit in bits:
+        lines += [
+            f"meas tran t_release{bit} when v(xdut.pre)={half} fall={bit}",
+            f"meas tran t_strobe{bit} when v(xdut.strobe)={half} rise={bit}",
+            f"meas tran start{bit}_v find repd at=$&t_release{bit}",
+        ]
+        for name in probes:
+            lines += [
+                f"meas tran {name}_release{bit} find {name} at=$&t_release{bit}",
+                f"meas tran {name}_strobe{bit} find {name} at=$&t_strobe{bit}",
+            ]
+
+    lines += [
         "let settled = t_done + 50e-9",
         f"meas tran supply_a avg i(vsup) from=$&settled to={STOP}",
         f"meas tran rep_cm avg v(xdut.repp) from=$&settled to={STOP}",
         f"meas tran rep_cmn avg v(xdut.repn) from=$&settled to={STOP}",
         *[f"meas tran code{i}_v find v(code{i}) at={STOP}" for i in range(6)],
         f"meas tran err_v find v(range_err) at={STOP}",
-        *[f"echo result {name} $&{name}" for name in
-          ["iref_v", "t_done", "t_release", "start_v", "supply_a", "rep_cm", "rep_cmn", "err_v"]
-          + [f"code{i}_v" for i in range(6)]],
-        "rusage time",
-        ".endc",
     ]
+    results = ["iref_v", "t_done", "supply_a", "rep_cm", "rep_cmn", "err_v"]
+    results += [f"code{i}_v" for i in range(6)]
+    results += [f"start{bit}_v" for bit in bits]
+    results += [f"{name}_{event}{bit}" for name in probes for event in ("release", "strobe") for bit in bits]
+    lines += [f"echo result {name} $&{name}" for name in results]
+    lines += ["rusage time", ".endc"]
+    return lines
+
+
+def drift_mv(values, name):
+    """Largest excursion of a reference from its value at the first release, over every
+    release and strobe."""
+    first = values[f"{name}_release1"]
+    seen = [values[f"{name}_{event}{bit}"] for event in ("release", "strobe") for bit in range(1, 7)]
+    return 1e3 * max(abs(value - first) for value in seen)
 
 
 def main():
@@ -52,7 +80,7 @@ def main():
     before, fit_before = response(env, RESET_CODE)
 
     values = tb.run(env, "calibration", calibration_deck(env))
-    tb.need(values, ["iref_v", "t_done", "t_release", "start_v", "supply_a"], "calibration")
+    tb.need(values, ["iref_v", "t_done", "supply_a", "start6_v", "ktap_strobe6"], "calibration")
     code = tb.code_of(values, env["vdd"])
 
     after, fit_after = response(env, code)
@@ -71,7 +99,10 @@ def main():
     print(f"code = {code}")
     print(f"range_err = {int(values['err_v'] > env['vdd'] / 2)}")
     print(f"power_mw = {-values['supply_a'] * env['vdd'] * 1e3:.4f}")
-    print(f"start_error_mv = {(values['start_v'] + 0.2) * 1e3:.3f}")
+    starts = [values[f"start{bit}_v"] for bit in range(1, 7)]
+    print(f"start_error_mv = {max(abs(start + 0.2) for start in starts) * 1e3:.3f}")
+    for name in ("vcm", "vrefp", "ktap"):
+        print(f"{name}_drift_mv = {drift_mv(values, name):.3f}")
     print(f"replica_cm_after_done_v = {(values['rep_cm'] + values['rep_cmn']) / 2:.4f}")
 
 

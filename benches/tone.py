@@ -5,9 +5,12 @@ import testbench as tb
 
 FREQUENCY = 15e6
 PEAK = 0.05
-CYCLES = 12
-LATEST_DONE = 1.7e-6
-SETTLE = 0.5e-6
+CYCLES = 6
+
+# done is due 52 cycles after the reset release (1.41 us); the filter's envelope settles
+# with 2Q/w0 = 64 ns, so 0.4 us after done leaves 0.2% of the last code step
+LATEST_DONE = 1.45e-6
+SETTLE = 0.4e-6
 
 
 def tone_deck(env, stop):
@@ -21,7 +24,7 @@ def tone_deck(env, stop):
         ".control",
         "set num_threads=1",
         "save v(done) v(inp) v(inn) v(outp) v(outn) v(iref)",
-        f"tran 0.1n {stop} 0 0.1n",
+        f"tran 0.1n {stop} 0 0.2n",
         "meas tran iref_v find v(iref) at=0",
         f"meas tran t_done when v(done)={vdd / 2} rise=1",
         "let vin = v(inp) - v(inn)",

@@ -232,3 +232,41 @@ Excess Q at ff_cold
    ff_cold calibrates to code 1, where the slices' phase lag at 15 MHz is largest (about 3 deg at
    code 0 against 2 deg at the typical code), and the lead resistors cancel only about 2 deg, so Q
    reads 3.64 and the gain at f0 1.69 dB.
+
+Second cut: calibration at every corner
+---------------------------------------
+
+Figures in this section are from the schematic, run with ``signoff sim signoff/firgmcal.toml BENCH
+--corner CORNER`` unless an entry names another run.
+
+DC operating point lost with floating top plates
+   After the sampling network and the CMFB sense ports were added, every operating point of the
+   cmfb deck and of the calibration transient failed through gmin and source stepping and fell back
+   to a transient operating point (about 45 s a point in cmfb, and the calibration transient took
+   17 minutes at tt instead of 4). The filter alone failed as well, so the top plates were not the
+   only cause. ``rshunt=1e12`` in the [spice] options puts 1 Tohm from every node to ground, and the
+   operating point then converges by plain gmin stepping in 2 s. One picoampere at 1 V is below the
+   devices' own leakage and moves no figure.
+
+Nested common-mode loop of node 2
+   With the cmfb deck on the core, node 2 read a return ratio of 180 deg at 1 kHz at code 63 and
+   about 7 deg at code 0, and the deck voided the run. With node 2's sense opened, its common mode
+   still returns through Gm3's input pairs, node 1 and Gm4, a weak path whose sign changes with the
+   tail devices' output conductance. A transient common-mode step of 1 uA on node 2 settled to
+   12 mV with no ringing, so the loop is stable. The deck now accepts a real return ratio of either
+   sign at low frequency and reads the margin at the crossover as the distance from -180 deg.
+
+Common-mode loop margin at code 0
+   On the core, node 1's CM loop had 48.6 deg at tt and 45.3 deg at ff_cold at code 0, where the
+   CMFB diode's pole falls with the current while the degenerated sense pair keeps the crossover
+   almost fixed. Doubling the CMFB current (to raise that pole) with a diode twice as wide made the
+   gm deck's operating point settle with both outputs near 1.0 V, a second stable state in which
+   the sense pair is off and the boosters are railed, so that change was dropped. The steering
+   devices went from 2 to 1.5 units and the fixed sinks from 3.5 to 4, which lowers the loop gain
+   by a quarter and the diode node's capacitance with it. The worst margin is now 59.5 deg
+   (ff_cold, node 1, code 0); the output common mode sits within 9 mV of vcm at every corner.
+
+DAC unit
+   The reference diode went from 16 to 20 units, so the unit is iref/20 (0.5 uA) and the calibrated
+   codes move up by about a quarter. At the same time the current at code 63 falls by a fifth, and the
+   gm deck reads 51.3 dB at code 63 at ss_hot (49.6 dB before).
