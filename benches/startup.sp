@@ -1,5 +1,6 @@
 firgmcal start-up from a supply ramp
 .include ../spice/wire_loads.spice
+.include ../spice/sampler.spice
 .include ../spice/filter.spice
 .include ../spice/replica.spice
 .include ../spice/core.spice
@@ -41,11 +42,11 @@ rrst rsts rst_n 100
 .control
 set num_threads=1
 save v(done) v(xdut.strobe) v(xdut.vcm) v(xdut.vcmr) v(outp) v(outn)
-+ v(xdut.xcore.xfilter.n2p) v(xdut.xcore.xfilter.n2n) v(xdut.repp) v(xdut.repn)
++ v(xdut.n2p) v(xdut.n2n) v(xdut.repp) v(xdut.repn)
 tran 0.1n 2.2u 0 0.2n
 
 let node1 = (v(outp) + v(outn)) / 2 - v(xdut.vcm)
-let node2 = (v(xdut.xcore.xfilter.n2p) + v(xdut.xcore.xfilter.n2n)) / 2 - v(xdut.vcm)
+let node2 = (v(xdut.n2p) + v(xdut.n2n)) / 2 - v(xdut.vcm)
 let replica = (v(xdut.repp) + v(xdut.repn)) / 2 - v(xdut.vcmr)
 
 let node1_mv = -1
