@@ -96,7 +96,7 @@ the review of the plan.
 | vrefp, vrefn | input | bench reference, 0.52 V and 0.12 V, which also feeds the 10 kohm ladder (40 uA) |
 | iref | input | 10 uA pushed into the DAC's reference diode |
 | clk | input | 40 MHz, through a kit buffer |
-| rst_n | input | active-low reset, held low across at least one rising clock edge |
+| rst_n | input | active-low reset, held low across at least one rising clock edge and released 0.5 us after vdd has settled |
 | done, range_err, code[5:0] | output | calibration status and code |
 | clk_l, rst_l, cmp_l and the *_l sequencer nets | internal | the logic boundary, where cal_logic connects through XSPICE bridges |
 
@@ -130,7 +130,7 @@ same and runs the pytest suite in tests/. `make signoff` runs every bench at eve
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: gm_slice, cmfb, bias, dac, comparator, divider, tgate |
+| xschem/ | leaf cells: gm_slice, cmfb, bias, dac, comparator, divider, tgate, load (the output load) |
 | spice/ | levels above the leaves: filter, replica, core, firgmcal, the wire loads and the sequencer's XSPICE wrapper |
 | rtl/ | cal_logic, the SAR sequencer, and its one-vector wrapper for d_cosim |
 | benches/ | signoff benches (decks and command benches), the measurement code and the CPU-time report |
