@@ -9,7 +9,7 @@ T {tail b, one unit} 780 -380 0 0 0.25 0.25 {}
 T {pair a, as in gm_slice} 220 -100 0 0 0.2 0.2 {}
 T {pair b, cross-coupled} 720 -100 0 0 0.2 0.2 {}
 T {diodes in place of the folding nodes, no cmfb} 220 490 0 0 0.25 0.25 {}
-T {8 um fingers like the sinks, wide to sit near vbnc: 0.19 V at tt and 0.26 V at ss_cold for 12 uA at code 32, which moves the pair sources by under 1 mV} 800 370 0 0 0.2 0.2 {}
+T {8 um fingers like the sinks, wide so that the drains sit near vbnc (0.19 V at tt, 0.26 V at ss_cold)} 800 370 0 0 0.2 0.2 {}
 C {devices/iopin.sym} -100 -320 0 0 {name=p1 lab=vdd}
 C {devices/iopin.sym} -100 460 0 0 {name=p2 lab=vss}
 C {devices/ipin.sym} -100 100 0 0 {name=p3 lab=inp}

@@ -1,12 +1,11 @@
 #!/usr/bin/env python3
-"""Writes the small GDS cases of tests/test_rules.py. Layer numbers are the kit's (Activ 1/0, pSD 14/0,
-NWell 31/0, Metal1 8/0, Metal2 to Metal5 10/0 30/0 50/0 67/0, TopMetal2 134/0)."""
 import math
 import sys
 from pathlib import Path
 
 import klayout.db as db
 
+# layer numbers from the kit's layer table
 ACTIV, PSD, NWELL = (1, 0), (14, 0), (31, 0)
 METALS = {"Metal1": (8, 0), "Metal2": (10, 0), "Metal3": (30, 0), "Metal4": (50, 0), "Metal5": (67, 0),
           "TopMetal2": (134, 0)}
