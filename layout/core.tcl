@@ -1,0 +1,504 @@
+# device sizes: total width, length and the fingers drawn (width per finger is w/nf)
+set gm_slice {
+    MTA1 {pmos 28 0.5 4}   MTA2 {pmos 28 0.5 4}   MTA3 {pmos 28 0.5 4}   MTA4 {pmos 28 0.5 4}
+    MTB  {pmos 28 0.5 4}
+    M1A  {pmos 2.98 0.5 1} M2A  {pmos 2.98 0.5 1} M1B  {pmos 1.98 0.5 1} M2B  {pmos 1.98 0.5 1}
+    MSP  {pmos 84 0.5 12}  MSN  {pmos 84 0.5 12}
+    MCP  {pmos 40 0.5 4}   MCN  {pmos 40 0.5 4}
+    MKP  {nmos 24 0.5 3}   MKN  {nmos 24 0.5 3}
+    MFP  {nmos 56 2 7}     MFN  {nmos 56 2 7}
+    MGP  {nmos 32 2 4}     MGN  {nmos 32 2 4}
+    MXTP {pmos 28 0.5 4}   MXTN {pmos 28 0.5 4}
+    MXAP {pmos 4 1 1}      MXAN {pmos 4 1 1}
+    MXBP {pmos 4 1 1}      MXBN {pmos 4 1 1}
+    MXDP {nmos 4 2 1}      MXDN {nmos 4 2 1}
+    MXOP {nmos 4 2 1}      MXON {nmos 4 2 1}
+}
+set cmfb {
+    MTA1 {pmos 8.75 0.5 1} MTB1 {pmos 8.75 0.5 1} MTA2 {pmos 8.75 0.5 1} MTB2 {pmos 8.75 0.5 1}
+    MA1  {pmos 4 0.5 1}    MB1  {pmos 4 0.5 1}    MA2  {pmos 4 0.5 1}    MB2  {pmos 4 0.5 1}
+    MD   {nmos 9.1 2 1}    MDC  {nmos 5 0.5 1}    MTC  {pmos 3.5 0.5 1}
+    MCT  {nmos 1 0.5 1}    MCB  {nmos 0.5 12 1}
+    R1   {rppd 0.5 290 5}  R2   {rppd 0.5 290 5}
+}
+
+# drawing primitives, all in um on the 5 nm grid
+proc um {v} { format %.3fum [expr {round($v * 200.0) / 200.0}] }
+
+proc paintbox {layer x1 y1 x2 y2} {
+    box [um [expr {min($x1,$x2)}]] [um [expr {min($y1,$y2)}]] [um [expr {max($x1,$x2)}]] [um [expr {max($y1,$y2)}]]
+    paint $layer
+}
+
+# via stack centred at x y, with 0.4 um pads so that no island is under the minimum area
+proc via {x y from to} {
+    set cuts {- via1 via2 via3 via4}
+    for {set level $from} {$level < $to} {incr level} {
+        paintbox metal$level [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+        paintbox [lindex $cuts $level] [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
+    }
+    paintbox metal$to [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    paintbox $layer $x1 $y1 $x2 $y2
+    label $name c $layer
+    port make
+}
+
+# mos device with its diffusion's lower left corner at x y; up 1 puts the gate
+# contacts above the diffusion, up 0 below, and the drains run out on the gate side
+proc mos {name type w l nf x y {up 1}} {
+    set width [expr {$nf*$l + ($nf-1)*0.38 + 0.68}]
+    set llx [expr {$type eq "pmos" ? $x - 0.31 : $x}]
+    if {$up} {
+        set lly [expr {$type eq "pmos" ? $y - 0.31 : $y - 0.18}]
+    } else {
+        set lly [expr {$y - 0.37}]
+    }
+    box [um $llx] [um $lly] [um $llx] [um $lly]
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf m 1 guard 0 \
+        viagate 0 viasrc 0 viadrn 100 topc $up botc [expr {1 - $up}] conn_gates 1
+    select cell $name
+    set bb [box values]
+    select clear
+    if {abs([lindex $bb 0] - $llx) > 0.003 || abs([lindex $bb 1] - $lly) > 0.003} {
+        error "$name placed at $bb, not at $llx $lly"
+    }
+    set d {}; set s {}
+    for {set k 0} {$k <= $nf} {incr k} {
+        set cx [expr {$x + 0.15 + $k*($l + 0.38)}]
+        if {$k % 2 == 0} {lappend d $cx} else {lappend s $cx}
+    }
+    set gy [expr {$up ? $y + $w + 0.22 : $y - 0.22}]
+    return [dict create x1 $x x2 [expr {$x+$width}] y1 $y y2 [expr {$y+$w}] d $d s $s gy $gy up $up]
+}
+
+# drain stripes (metal2) carried across the gate contacts to a bar whose centre is at y
+proc dbar {dev y} {
+    set ds [dict get $dev d]
+    set up [dict get $dev up]
+    set yin [expr {$up ? [dict get $dev y2] - 0.2 : [dict get $dev y1] + 0.2}]
+    foreach cx $ds { paintbox metal2 [expr {$cx-0.1}] $yin [expr {$cx+0.1}] $y }
+    paintbox metal2 [expr {[lindex $ds 0]-0.15}] [expr {$y-0.15}] [expr {[lindex $ds end]+0.15}] [expr {$y+0.15}]
+    return $y
+}
+
+# source stripes (metal1) carried away from the gate side to a bar whose centre is at y
+proc sbar {dev y} {
+    set ss [dict get $dev s]
+    set up [dict get $dev up]
+    set yin [expr {$up ? [dict get $dev y1] + 0.2 : [dict get $dev y2] - 0.2}]
+    foreach cx $ss { paintbox metal1 [expr {$cx-0.13}] $yin [expr {$cx+0.13}] $y }
+    paintbox metal1 [expr {[lindex $ss 0]-0.15}] [expr {$y-0.15}] [expr {[lindex $ss end]+0.15}] [expr {$y+0.15}]
+    return $y
+}
+
+# gate contact bar carried out to one side; returns the pad's x
+proc gexit {dev side {reach 0.45}} {
+    set gy [dict get $dev gy]
+    if {$side eq "left"} {
+        set x [expr {[dict get $dev x1] - $reach}]
+        paintbox metal1 $x [expr {$gy-0.08}] [expr {[lindex [dict get $dev d] 0]}] [expr {$gy+0.08}]
+    } else {
+        set x [expr {[dict get $dev x2] + $reach}]
+        set last [expr {[dict get $dev x2] - 0.15}]
+        paintbox metal1 $last [expr {$gy-0.08}] $x [expr {$gy+0.08}]
+    }
+    return $x
+}
+
+# routing: metal3 tracks in channels, metal4 verticals from terminals to tracks;
+# every vertical is checked against the others so that a short shows here first
+proc channel {name y0 nets} {
+    global chan
+    set k 0
+    foreach net $nets {
+        if {$net ne "-"} {
+            foreach n [split $net ,] { set chan($name,$n) [expr {$y0 + 0.6*$k}] }
+        }
+        incr k
+    }
+}
+
+proc trackof {c net} {
+    global chan
+    if {![info exists chan($c,$net)]} { error "no track for $net in channel $c" }
+    return $chan($c,$net)
+}
+
+proc vline {net x y1 y2} {
+    global verticals
+    set lo [expr {min($y1,$y2)}]; set hi [expr {max($y1,$y2)}]
+    foreach v $verticals {
+        lassign $v n vx vlo vhi
+        set dx [expr {abs($vx - $x)}]
+        if {$n eq $net && $dx < 0.005} continue
+        if {$dx < 0.605 && $lo < $vhi + 0.45 && $vlo < $hi + 0.45} {
+            error "metal4 of $net at $x $lo $hi meets $n at $vx $vlo $vhi"
+        }
+    }
+    lappend verticals [list $net $x $lo $hi]
+    paintbox metal4 [expr {$x-0.15}] $lo [expr {$x+0.15}] $hi
+}
+
+proc reach {c net x} {
+    global extent
+    lappend extent($c,$net) $x
+}
+
+# terminal at x y on metal level, tied to its net's track in channel c
+proc hook {net c x y level} {
+    set ty [trackof $c $net]
+    via $x $y $level 4
+    vline $net $x $y $ty
+    via $x $ty 3 4
+    reach $c $net $x
+}
+
+# one net's tracks in two channels joined at x
+proc riser {net c1 c2 x} {
+    set y1 [trackof $c1 $net]; set y2 [trackof $c2 $net]
+    via $x $y1 3 4
+    via $x $y2 3 4
+    vline $net $x $y1 $y2
+    reach $c1 $net $x
+    reach $c2 $net $x
+}
+
+proc tracks {{full {}} {x1 0} {x2 0}} {
+    global chan extent
+    foreach key [array names extent] {
+        lassign [split $key ,] c net
+        set y $chan($key)
+        set xs [lsort -real $extent($key)]
+        set lo [expr {[lindex $xs 0] - 0.2}]; set hi [expr {[lindex $xs end] + 0.2}]
+        if {$net in $full} { set lo $x1; set hi $x2 }
+        paintbox metal3 $lo [expr {$y-0.15}] $hi [expr {$y+0.15}]
+    }
+}
+
+# one device of a size table, placed with its diffusion's lower left corner at x y
+proc dev {table name inst x y up} {
+    lassign [dict get $table $name] type w l nf
+    mos $inst $type [expr {double($w)/$nf}] $l $nf $x $y $up
+}
+
+# devices of one row, left to right, with the gap before each
+proc row {table y up items} {
+    set x 0
+    set out {}
+    foreach {name inst gap} $items {
+        set x [expr {$x + $gap}]
+        set d [dev $table $name $inst $x $y $up]
+        lappend out $inst $d
+        set x [dict get $d x2]
+    }
+    return $out
+}
+
+# common-centroid quad of two devices split in halves: first and second in the
+# top row, second and first in the bottom row, the top row shifted by 2.1 um so
+# that every terminal reaches the channel below on its own vertical; both rows
+# have their gates below, the sources meet the well tap above
+proc quad {table first second a y} {
+    lassign [dict get $table $first] type w l
+    set w [expr {$w / 2.0}]
+    set ytop [expr {$y + $w + 1.5}]
+    set q [dict create]
+    dict set q bottom1 [mos ${second}_b pmos $w $l 1 $a $y 0]
+    dict set q bottom2 [mos ${first}_b pmos $w $l 1 [expr {$a + 4.0}] $y 0]
+    dict set q top1 [mos ${first}_a pmos $w $l 1 [expr {$a + 2.1}] $ytop 0]
+    dict set q top2 [mos ${second}_a pmos $w $l 1 [expr {$a + 6.1}] $ytop 0]
+    return $q
+}
+
+# rppd of nx segments in series, laid horizontally from x y upwards; returns the
+# two terminal points (end of the top segment at the right, of the bottom one at the left)
+proc serpentine {name w l nx x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    magic::gencell sg13g2::rppd $name w $w l $l nx $nx bar 0 guard 0
+    select cell $name
+    rotate 90
+    select cell $name
+    set bb [box values]
+    select clear
+    set x [lindex $bb 0]; set y [lindex $bb 1]
+    set half [expr {($nx*0.98 - 0.48)/2.0}]
+    set left [list [expr {$x + 0.045}] [expr {$x + 0.335}]]
+    set right [list [expr {$x + $l + 0.525}] [expr {$x + $l + 0.815}]]
+    for {set k 0} {$k < $nx - 1} {incr k} {
+        set yk [expr {$y + $half + (($nx-1)/2.0 - $k)*0.98}]
+        set end [expr {$k % 2 == 0 ? $left : $right}]
+        foreach layer {metal1 metal2} {
+            paintbox $layer [lindex $end 0] [expr {$yk - 0.98 - 0.23}] [lindex $end 1] [expr {$yk + 0.23}]
+        }
+    }
+    set ytop [expr {$y + $half + ($nx-1)/2.0*0.98}]
+    set ybottom [expr {$y + $half - ($nx-1)/2.0*0.98}]
+    set bend [expr {($nx - 2) % 2 == 0 ? $left : $right}]
+    set last [expr {$bend eq $left ? $right : $left}]
+    return [list [expr {([lindex $right 0] + [lindex $right 1])/2.0}] $ytop \
+                 [expr {([lindex $last 0] + [lindex $last 1])/2.0}] $ybottom]
+}
+
+proc slice_cell {} {
+    global gm_slice cmfb chan extent verticals
+    array unset chan; array unset extent; set verticals {}
+    load slice
+    set W 62.0
+
+    # rails, substrate and well ties
+    paintbox metal1 0 0.2 $W 1.2
+    paintbox psd 0 0.25 $W 1.15
+    paintbox psc 0.3 0.45 [expr {$W-0.3}] 0.95
+    paintbox psd 0 11.1 $W 11.7
+    paintbox psc 0.3 11.25 [expr {$W-0.3}] 11.55
+    paintbox metal1 0 11.2 $W 11.6
+    foreach x [list 0 [expr {$W-0.3}]] {
+        paintbox metal1 $x 1.2 [expr {$x+0.3}] 11.2
+        paintbox metal1 $x 46.85 [expr {$x+0.3}] 62.3
+    }
+    paintbox nwell 0 34.6 20.4 63.7
+    paintbox nwell 41.6 34.6 $W 63.7
+    paintbox nwell 0 43.0 $W 63.7
+    paintbox nsd 0.3 46.4 [expr {$W-0.3}] 46.9
+    paintbox nsc 0.5 46.5 [expr {$W-0.5}] 46.8
+    paintbox metal1 0 46.45 $W 46.85
+    paintbox nsd 0.3 62.35 [expr {$W-0.3}] 63.25
+    paintbox nsc 0.5 62.55 [expr {$W-0.5}] 63.05
+    paintbox metal1 0 62.3 $W 63.3
+
+    # channels, bottom track first
+    channel C 12.1 {fp,fn vbn vcmc vdm vx}
+    channel B 26.5 {vx,vdm,xmn senp,vbc,senn vcmc xmp,fn gp,gn outp,outn vss inp inn fp vref vbpc vbnc}
+    channel A 46.0 {xsp,sa,xsn tp,sb,tn sa1 sb1 sa2 sb2 vbc vbp}
+
+    # sinks, sources to the bottom rail
+    set MFP [dev $gm_slice MFP MFP 2.22 2.0 1]
+    set MGP [dev $gm_slice MGP MGP 20.18 2.0 1]
+    set MGN [dev $gm_slice MGN MGN 32.0 2.0 1]
+    set MFN [dev $gm_slice MFN MFN 42.82 2.0 1]
+    foreach d [list $MFP $MGP $MGN $MFN] { sbar $d 1.05 }
+    dbar $MFP 10.65; dbar $MGP 10.65; dbar $MGN 10.65; dbar $MFN 10.65
+    paintbox metal2 [lindex [dict get $MFP d] end] 10.5 [dict get $MGP x1] 10.8
+    paintbox metal2 [lindex [dict get $MGN d] end] 10.5 [dict get $MFN x1] 10.8
+    hook vbn C [gexit $MFP left] 10.22 1
+    hook vbn C [gexit $MFN right] 10.22 1
+    hook vcmc C [gexit $MGP right] 10.22 1
+    hook vcmc C [gexit $MGN left] 10.22 1
+    hook fp C 11.89 10.65 2
+    hook fn C 50.3 10.65 2
+
+    # cascodes, boosters and the cmfb's nmos
+    set y 16.2
+    set MXDP [dev $gm_slice MXDP MXDP 2.5 $y 1]
+    set MXOP [dev $gm_slice MXOP MXOP 6.18 $y 1]
+    set MKP [dev $gm_slice MKP MKP 9.86 $y 1]
+    set MCB [dev $cmfb MCB cMCB 18.5 $y 1]
+    set MCT [dev $cmfb MCT cMCT 32.2 $y 1]
+    set MDC [dev $cmfb MDC cMDC 34.4 $y 1]
+    set MD [dev $cmfb MD cMD 36.6 $y 1]
+    set MKN [dev $gm_slice MKN MKN 49.2 $y 1]
+    set MXON [dev $gm_slice MXON MXON 53.14 $y 1]
+    set MXDN [dev $gm_slice MXDN MXDN 56.82 $y 1]
+    foreach d [list $MXDP $MXOP $MKP $MCB $MCT $MDC $MD $MKN $MXON $MXDN] {
+        sbar $d 15.65
+        dbar $d 25.85
+    }
+    foreach d [list $MXDP $MXOP $MCB $MD $MXON $MXDN] {
+        set x [lindex [dict get $d s] end]
+        paintbox metal1 [expr {$x-0.15}] 11.4 [expr {$x+0.15}] 15.65
+    }
+    hook fp C 12.65 15.65 1
+    hook fn C 50.3 15.65 1
+    hook vx C [lindex [dict get $MCT s] 0] 15.65 1
+    hook vdm C [lindex [dict get $MDC s] 0] 15.65 1
+
+    # gates tied to their own drains: pad to drain stripe on metal2
+    foreach {d side} [list $MXDP left $MXDN right $MCT right] {
+        set gx [gexit $d $side]
+        set gy [dict get $d gy]
+        via $gx $gy 1 2
+        set dx [lindex [dict get $d d] 0]
+        paintbox metal2 [expr {min($gx,$dx)}] [expr {$gy-0.15}] [expr {max($gx,$dx)}] [expr {$gy+0.15}]
+    }
+    hook xmp B [lindex [dict get $MXDP d] 0] 25.85 2
+    hook xmn B [lindex [dict get $MXDN d] 0] 25.85 2
+    hook vbc B [lindex [dict get $MCT d] 0] 25.85 2
+    hook gp B [lindex [dict get $MXOP d] 0] 25.85 2
+    hook xmp B [gexit $MXOP right] [dict get $MXOP gy] 1
+    hook outp B 11.77 25.85 2
+    hook gp B [gexit $MKP right] [dict get $MKP gy] 1
+    hook vx B [lindex [dict get $MCB d] 0] 25.85 2
+    riser vx C B [lindex [dict get $MCB d] 0]
+    hook vbc B [gexit $MCB right] [dict get $MCB gy] 1
+    hook vcmc B [lindex [dict get $MDC d] 0] 25.85 2
+    riser vcmc C B [lindex [dict get $MDC d] 0]
+    hook vbc B [gexit $MDC right] [dict get $MDC gy] 1
+    hook vdm B [lindex [dict get $MD d] 0] 25.85 2
+    riser vdm C B [lindex [dict get $MD d] 0]
+    hook vcmc B [gexit $MD right] [dict get $MD gy] 1
+    hook outn B 51.11 25.85 2
+    hook gn B [gexit $MKN left] [dict get $MKN gy] 1
+    hook gn B [lindex [dict get $MXON d] 0] 25.85 2
+    hook xmn B [gexit $MXON right] [dict get $MXON gy] 1
+
+    # folded sources' cascodes, boosters' pmos and the cmfb pairs, gates below
+    set y 35.0
+    set MXBP [dev $gm_slice MXBP MXBP 2.2 $y 0]
+    set MXAP [dev $gm_slice MXAP MXAP 4.9 $y 0]
+    set MCP [dev $gm_slice MCP MCP 7.8 $y 0]
+    set MA1 [dev $cmfb MA1 cMA1 12.8 $y 0]
+    set MB1 [dev $cmfb MB1 cMB1 15.0 $y 0]
+    set MB2 [dev $cmfb MB2 cMB2 45.82 $y 0]
+    set MA2 [dev $cmfb MA2 cMA2 48.02 $y 0]
+    set MCN [dev $gm_slice MCN MCN 50.38 $y 0]
+    set MXAN [dev $gm_slice MXAN MXAN 55.42 $y 0]
+    set MXBN [dev $gm_slice MXBN MXBN 58.12 $y 0]
+    foreach d [list $MXBP $MXAP $MCP $MA1 $MB1 $MB2 $MA2 $MCN $MXAN $MXBN] {
+        dbar $d 34.35
+        sbar $d [expr {[dict get $d y2] + 0.35}]
+    }
+    paintbox metal1 [dict get $MXBP x2] 39.2 [dict get $MXAP x2] 39.5
+    paintbox metal1 [dict get $MXAN x2] 39.2 [dict get $MXBN x2] 39.5
+    paintbox metal2 2.2 34.2 2.85 34.5
+    hook xmp B [lindex [dict get $MXDP d] 0] 34.35 2
+    hook vbnc B [gexit $MXBP right] 34.78 1
+    hook gp B [lindex [dict get $MXAP d] 0] 34.35 2
+    hook fp B [gexit $MXAP right] 34.78 1
+    riser fp C B [expr {[dict get $MXAP x2] + 0.45}]
+    hook outp B 10.3 34.35 2
+    hook vbpc B [gexit $MCP right] 34.78 1
+    hook vss B [lindex [dict get $MA1 d] 0] 34.35 2
+    hook senp B [gexit $MA1 right] 34.78 1
+    hook vcmc B [lindex [dict get $MB1 d] 0] 34.35 2
+    hook vref B [gexit $MB1 right] 34.78 1
+    hook vcmc B [lindex [dict get $MB2 d] 0] 34.35 2
+    hook vref B [gexit $MB2 right] 34.78 1
+    hook vss B [lindex [dict get $MA2 d] 0] 34.35 2
+    hook senn B [gexit $MA2 right] 34.78 1
+    hook outn B 51.11 34.35 2
+    hook vbpc B [gexit $MCN right] 34.78 1
+    hook gn B [lindex [dict get $MXAN d] 0] 34.35 2
+    hook fn B [gexit $MXAN right] 34.78 1
+    hook xmn B [lindex [dict get $MXBN d] 0] 34.35 2
+    hook vbnc B [gexit $MXBN right] 34.78 1
+    hook xsp A 4.4 39.35 1
+    hook tp A [lindex [dict get $MCP s] 0] 45.35 1
+    hook sa1 A [lindex [dict get $MA1 s] 0] 39.35 1
+    hook sb1 A [lindex [dict get $MB1 s] 0] 39.35 1
+    hook sb2 A [lindex [dict get $MB2 s] 0] 39.35 1
+    hook sa2 A [lindex [dict get $MA2 s] 0] 39.35 1
+    hook tn A [lindex [dict get $MCN s] end] 45.35 1
+    hook xsn A 57.6 39.35 1
+    riser fn C B 47.5
+    via 43.5 11.4 1 4
+    vline vss 43.5 11.4 [trackof B vss]
+    via 43.5 [trackof B vss] 3 4
+    reach B vss 43.5
+    riser vbc B A 31.0
+
+    # input quads, each in its own well tied to its common source
+    foreach {first second a tail} {M1A M2A 22.51 sa M1B M2B 32.21 sb} {
+        set q [quad $gm_slice $first $second $a $y]
+        set b1 [dict get $q bottom1]; set b2 [dict get $q bottom2]
+        set t1 [dict get $q top1]; set t2 [dict get $q top2]
+        set fd [expr {$first eq "M1A" ? "fn" : "fp"}]
+        set sd [expr {$first eq "M1A" ? "fp" : "fn"}]
+        dbar $b1 34.35; dbar $b2 34.35
+        set ytd [expr {[dict get $t1 y1] - 0.7}]
+        dbar $t1 $ytd; dbar $t2 $ytd
+        hook $sd B [lindex [dict get $b1 d] 0] 34.35 2
+        hook inn B [gexit $b1 left 0.55] [dict get $b1 gy] 1
+        hook $fd B [lindex [dict get $b2 d] 0] 34.35 2
+        hook inp B [gexit $b2 right] [dict get $b2 gy] 1
+        hook $fd B [lindex [dict get $t1 d] 0] $ytd 2
+        hook inp B [gexit $t1 left 0.55] [dict get $t1 gy] 1
+        hook $sd B [lindex [dict get $t2 d] 0] $ytd 2
+        hook inn B [gexit $t2 right] [dict get $t2 gy] 1
+        set ysb [expr {[dict get $b1 y2] + 0.35}]
+        sbar $b1 $ysb; sbar $b2 $ysb
+        paintbox metal1 [lindex [dict get $b1 s] 0] [expr {$ysb-0.15}] [lindex [dict get $b2 s] 0] [expr {$ysb+0.15}]
+        set yst [expr {[dict get $t1 y2] + 0.35}]
+        sbar $t1 $yst; sbar $t2 $yst
+        paintbox metal1 [lindex [dict get $t1 s] 0] [expr {$yst-0.15}] [lindex [dict get $t2 s] 0] [expr {$yst+0.15}]
+        hook $tail A [expr {$a + 3.2}] $ysb 1
+        hook $tail A [expr {$a + 5.0}] $yst 1
+        set yt [expr {$yst + 0.55}]
+        paintbox nsd $a $yt [expr {$a+7.3}] [expr {$yt+0.6}]
+        paintbox nsc [expr {$a+0.1}] [expr {$yt+0.15}] [expr {$a+7.2}] [expr {$yt+0.45}]
+        paintbox metal1 $a [expr {$yt+0.1}] [expr {$a+7.3}] [expr {$yt+0.5}]
+        paintbox metal1 [expr {$a+6.0}] $yst [expr {$a+6.3}] [expr {$yt+0.1}]
+        paintbox nwell [expr {$a-0.31}] 34.6 [expr {$a+7.59}] [expr {$yt+0.9}]
+    }
+
+    # vbp row: every source on vdd, one gate line
+    set p1 [row_devices 53.0 {
+        gm_slice MXTP MXTP 0.62  gm_slice MSP MSP 0.4  cmfb MTA1 cMTA1 1.0  cmfb MTB1 cMTB1 0.4
+        gm_slice MTA1 MTA1 0.4  gm_slice MTA2 MTA2 0.4  gm_slice MTB MTB 0.4
+        gm_slice MTA3 MTA3 0.4  gm_slice MTA4 MTA4 0.4  cmfb MTB2 cMTB2 0.4  cmfb MTA2 cMTA2 0.4
+        cmfb MTC cMTC 0.4  gm_slice MSN MSN 1.0  gm_slice MXTN MXTN 0.4}]
+    foreach {inst d} $p1 {
+        dbar $d 52.35
+        sbar $d 62.45
+        set p($inst) $d
+    }
+    paintbox metal1 [lindex [dict get $p(MXTP) d] 0] 52.7 [lindex [dict get $p(MXTN) d] end] 52.86
+    foreach {left right} {MTA1 MTA2 MTA3 MTA4} {
+        paintbox metal2 [dict get $p($left) x2] 52.2 [dict get $p($right) x1] 52.5
+    }
+    foreach gap {16.2 45.8} { hook vbp A $gap 52.78 1 }
+    hook xsp A 3.3 52.35 2
+    hook tp A 11.0 52.35 2
+    hook sa1 A [lindex [dict get $p(cMTA1) d] 0] 52.35 2
+    hook sb1 A [lindex [dict get $p(cMTB1) d] 0] 52.35 2
+    hook sa A 21.0 52.35 2
+    hook sb A 29.5 52.35 2
+    hook sa A 38.65 52.35 2
+    hook sb2 A [lindex [dict get $p(cMTB2) d] 0] 52.35 2
+    hook sa2 A [lindex [dict get $p(cMTA2) d] 0] 52.35 2
+    hook vbc A [lindex [dict get $p(cMTC) d] 0] 52.35 2
+    hook tn A 51.0 52.35 2
+    hook xsn A 58.59 52.35 2
+
+    # cmfb resistors above the well
+    lassign [dict get $cmfb R1] type w l nx
+    set seg [expr {double($l)/$nx}]
+    lassign [serpentine cR1 $w $seg $nx 1.2 64.6] xa ya xb yb
+    hook sa1 A $xa $ya 2
+    hook sb1 A $xb $yb 2
+    lassign [serpentine cR2 $w $seg $nx 2.0 70.0] xa ya xb yb
+    hook sa2 A $xa $ya 2
+    hook sb2 A $xb $yb 2
+
+    # signal pins come out at the bottom edge
+    foreach {net x} {senp 14.43 outp 15.8 vref 16.63 inp 17.45 inn 41.0 outn 42.0 senn 49.65} {
+        set ty [trackof B $net]
+        via $x $ty 3 4
+        vline $net $x 0 $ty
+        reach B $net $x
+        pin $net metal4 [expr {$x-0.15}] 0 [expr {$x+0.15}] 0.6
+    }
+
+    tracks {vbn vbpc vbnc vbp} 0 $W
+    foreach {net c} {vbn C vbpc B vbnc B vbp A} {
+        set ty [trackof $c $net]
+        pin $net metal3 0 [expr {$ty-0.15}] 0.6 [expr {$ty+0.15}]
+    }
+    pin vss metal1 0 0.2 1.0 1.2
+    pin vdd metal1 0 62.3 1.0 63.3
+}
+
+proc row_devices {y items} {
+    global gm_slice cmfb
+    set x 0
+    set out {}
+    foreach {table name inst gap} $items {
+        set x [expr {$x + $gap}]
+        set d [dev [set $table] $name $inst $x $y 0]
+        lappend out $inst $d
+        set x [dict get $d x2]
+    }
+    return $out
+}
