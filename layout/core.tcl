@@ -21,6 +21,15 @@ set cmfb {
     MCT  {nmos 1 0.5 1}    MCB  {nmos 0.5 12 1}
     R1   {rppd 0.5 290 5}  R2   {rppd 0.5 290 5}
 }
+# integrating capacitors (side of the square) and their lead resistors
+set caps {
+    c1 {cap_cmim 25.8 rppd 2 2.4}
+    c2 {cap_cmim 27.8 rppd 2 2.4}
+    cr {cap_cmim 28.8 rppd 2 2.4}
+}
+set tgate {
+    M1 {nmos 10 0.13 2}    M2 {pmos 1 0.13 1}
+}
 
 # drawing primitives, all in um on the 5 nm grid
 proc um {v} { format %.3fum [expr {round($v * 200.0) / 200.0}] }
@@ -38,6 +47,13 @@ proc via {x y from to} {
         paintbox [lindex $cuts $level] [expr {$x-0.1}] [expr {$y-0.1}] [expr {$x+0.1}] [expr {$y+0.1}]
     }
     paintbox metal$to [expr {$x-0.2}] [expr {$y-0.2}] [expr {$x+0.2}] [expr {$y+0.2}]
+}
+
+# metal5 to topmetal1, with the kit's wider enclosures
+proc topvia {x y} {
+    paintbox metal5 [expr {$x-0.45}] [expr {$y-0.45}] [expr {$x+0.45}] [expr {$y+0.45}]
+    paintbox via5 [expr {$x-0.31}] [expr {$y-0.31}] [expr {$x+0.31}] [expr {$y+0.31}]
+    paintbox metal6 [expr {$x-0.9}] [expr {$y-0.9}] [expr {$x+0.9}] [expr {$y+0.9}]
 }
 
 proc pin {name layer x1 y1 x2 y2} {
@@ -501,4 +517,90 @@ proc row_devices {y items} {
         set x [dict get $d x2]
     }
     return $out
+}
+
+# mim capacitor with its lead resistor: node - rppd - top plate, bottom plate on vss
+proc cap_cell {name} {
+    global caps
+    lassign [dict get $caps $name] captype side restype rw rl
+    load $name
+    box 0 0 0 0
+    magic::gencell sg13g2::cap_cmim ${name}_c w $side l $side
+    select cell ${name}_c
+    set bb [box values]
+    select clear
+    set x2 [lindex $bb 2]
+    set cy [expr {[lindex $bb 3] / 2.0}]
+
+    # top plate out on topmetal1, down to the resistor's lower head
+    paintbox metal6 [expr {$x2 - 3.0}] [expr {$cy - 1.5}] [expr {$x2 + 2.4}] [expr {$cy + 1.5}]
+    set vx [expr {$x2 + 1.4}]
+    topvia $vx $cy
+    via $vx $cy 2 5
+    set rx [expr {$x2 + 3.0}]
+    set rlen [expr {$rl + 0.86}]
+    box [um $rx] [um [expr {$cy - 0.2 - 0.2}]] [um $rx] [um $cy]
+    magic::gencell sg13g2::rppd ${name}_r w $rw l $rl bar 0 guard 0
+    select cell ${name}_r
+    set rb [box values]
+    select clear
+    set rmid [expr {([lindex $rb 0] + [lindex $rb 2]) / 2.0}]
+    set ylow [expr {([lindex $rb 1] + [lindex $rb 3]) / 2.0 - $rl/2.0 - 0.28}]
+    set yhigh [expr {([lindex $rb 1] + [lindex $rb 3]) / 2.0 + $rl/2.0 + 0.28}]
+    paintbox metal2 [expr {$vx - 0.2}] [expr {$ylow - 0.2}] $rmid [expr {$cy + 0.2}]
+    paintbox metal2 [expr {$vx - 0.2}] [expr {$ylow - 0.2}] [expr {$rmid + 0.5}] [expr {$ylow + 0.15}]
+
+    # substrate tie under the plate's corner
+    paintbox psd -1.3 0 -0.1 0.7
+    paintbox psc -1.15 0.15 -0.25 0.55
+    paintbox metal1 -1.2 0.1 -0.2 0.6
+    via -0.5 0.35 1 5
+    paintbox metal5 -0.7 0 0 1.0
+
+    # node on metal4 above the upper head, bottom plate as a metal5 pin
+    via $rmid $yhigh 2 4
+    pin node metal4 [expr {$rmid - 0.2}] [expr {$yhigh - 0.2}] [expr {$rmid + 0.2}] [expr {$yhigh + 0.2}]
+    pin vss metal5 [lindex $bb 0] [lindex $bb 1] [expr {[lindex $bb 0] + 2.0}] [expr {[lindex $bb 1] + 2.0}]
+    return [list $x2 [lindex $bb 3]]
+}
+
+# transmission gate: four tracks across the cell carry a, b, on and onb
+proc tgate_cell {} {
+    global tgate chan extent verticals
+    array unset chan; array unset extent; set verticals {}
+    load switch
+    set W 4.6
+
+    paintbox metal1 0 0.2 $W 1.0
+    paintbox psd 0 0.25 $W 0.95
+    paintbox psc 0.3 0.4 [expr {$W-0.3}] 0.8
+    paintbox nwell 0 10.9 $W 14.9
+    paintbox nsd 0.3 13.6 [expr {$W-0.3}] 14.4
+    paintbox nsc 0.5 13.8 [expr {$W-0.5}] 14.2
+    paintbox metal1 0 13.6 $W 14.4
+    channel S 8.3 {on a b onb}
+
+    set n [dev $tgate M1 M1 0.6 2.0 1]
+    set p [dev $tgate M2 M2 2.0 11.5 0]
+    sbar $n 1.65
+    paintbox metal1 [lindex [dict get $n s] 0] 1.5 4.15 1.8
+    dbar $n 7.65
+    sbar $p 13.05
+    paintbox metal1 0.6 12.9 [lindex [dict get $p s] 0] 13.2
+    dbar $p 10.85
+
+    hook a S 0.75 7.65 2
+    hook a S 0.75 13.05 1
+    hook b S 4.0 1.65 1
+    hook b S [lindex [dict get $p d] 0] 10.85 2
+    hook on S [gexit $n right] [dict get $n gy] 1
+    hook onb S [gexit $p right] [dict get $p gy] 1
+
+    tracks {on a b onb} 0 $W
+    foreach net {a b on onb} {
+        set ty [trackof S $net]
+        pin $net metal3 0 [expr {$ty-0.15}] 0.6 [expr {$ty+0.15}]
+    }
+    pin vss metal1 0 0.2 1.0 1.0
+    pin vdd metal1 0 13.6 1.0 14.4
 }
