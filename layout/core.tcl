@@ -498,6 +498,13 @@ proc slice_cell {} {
     }
 
     tracks {vbn vbpc vbnc vbp} 0 $W
+
+    # rails doubled on metal5 so that the row's supplies hold along its length
+    paintbox metal5 0 0 $W 2.0
+    paintbox metal5 0 61.8 $W 63.8
+    foreach x {5 25 35 55} { via $x 0.7 1 5 }
+    foreach x {10 25 35 50} { via $x 62.8 1 5 }
+
     foreach {net c} {vbn C vbpc B vbnc B vbp A} {
         set ty [trackof $c $net]
         pin $net metal3 0 [expr {$ty-0.15}] 0.6 [expr {$ty+0.15}]
@@ -561,7 +568,10 @@ proc cap_cell {name} {
     via $rmid $yhigh 2 4
     pin node metal4 [expr {$rmid - 0.2}] [expr {$yhigh - 0.2}] [expr {$rmid + 0.2}] [expr {$yhigh + 0.2}]
     pin vss metal5 [lindex $bb 0] [lindex $bb 1] [expr {[lindex $bb 0] + 2.0}] [expr {[lindex $bb 1] + 2.0}]
-    return [list $x2 [lindex $bb 3]]
+
+    # node pin and plate edge from the cell's lower left corner
+    global capinfo
+    set capinfo($name) [list [expr {$rmid + 1.3}] $yhigh [lindex $bb 3]]
 }
 
 # transmission gate: four tracks across the cell carry a, b, on and onb
@@ -603,4 +613,136 @@ proc tgate_cell {} {
     }
     pin vss metal1 0 0.2 1.0 1.0
     pin vdd metal1 0 13.6 1.0 14.4
+}
+
+# edge of the slice row: one dummy of each row's outer device, every terminal on its rail
+proc edge_cell {name side} {
+    global gm_slice
+    load $name
+    set W 5.0
+    paintbox metal1 0 0.2 $W 1.2
+    paintbox psd 0 0.25 $W 1.15
+    paintbox psc 0.3 0.45 [expr {$W-0.3}] 0.95
+    paintbox psd 0 11.1 $W 11.7
+    paintbox psc 0.3 11.25 [expr {$W-0.3}] 11.55
+    paintbox metal1 0 11.2 $W 11.6
+    paintbox nwell 0 34.6 $W 63.7
+    paintbox nsd 0.3 46.4 [expr {$W-0.3}] 46.9
+    paintbox nsc 0.5 46.5 [expr {$W-0.5}] 46.8
+    paintbox metal1 0 46.45 $W 46.85
+    paintbox nsd 0.3 62.35 [expr {$W-0.3}] 63.25
+    paintbox nsc 0.5 62.55 [expr {$W-0.5}] 63.05
+    paintbox metal1 0 62.3 $W 63.3
+    paintbox metal5 0 0 $W 2.0
+    paintbox metal5 0 61.8 $W 63.8
+
+    # devices sit next to the slice, their ties on the outer side
+    set x [expr {$side eq "left" ? 2.0 : 0.5}]
+    set tie [expr {$side eq "left" ? 0.8 : 4.2}]
+    set gtie [expr {$side eq "left" ? 1.4 : 3.6}]
+    set rows {MFP 2.0 1 10.65 1.05 vss MXDP 16.2 1 25.85 15.65 vss MXBP 35.0 0 34.35 39.35 vdd MXTP 53.0 0 52.35 62.45 vdd}
+    foreach {proto y up ybar ys rail} $rows {
+        lassign [dict get $gm_slice $proto] type w l nf
+        set d [mos d$proto $type [expr {double($w)/$nf}] $l 1 $x $y $up]
+        sbar $d $ys
+        dbar $d $ybar
+        set yrail [expr {$rail eq "vss" ? 0.7 : 62.8}]
+        set dx [lindex [dict get $d d] 0]
+        set sx [lindex [dict get $d s] 0]
+        paintbox metal2 $tie [expr {$ybar-0.15}] $dx [expr {$ybar+0.15}]
+        via $tie $ybar 1 2
+        paintbox metal1 [expr {$tie-0.15}] $ybar [expr {$tie+0.15}] $yrail
+        set gx [gexit $d [expr {$side eq "left" ? "left" : "right"}] [expr {$side eq "left" ? $x - $gtie : $gtie - [dict get $d x2]}]]
+        paintbox metal1 [expr {$gx-0.15}] [dict get $d gy] [expr {$gx+0.15}] $yrail
+        paintbox metal1 [expr {min($sx,$tie)}] [expr {$ys-0.15}] [expr {max($sx,$tie)}] [expr {$ys+0.15}]
+    }
+    foreach y {0.7} { foreach x {1.0 4.0} { via $x $y 1 5 } }
+    foreach y {62.8} { foreach x {1.0 4.0} { via $x $y 1 5 } }
+}
+
+# slice pins along the bottom edge, x from the slice's origin
+set slice_pins {senp 14.43 outp 15.8 vref 16.63 inp 17.45 inn 41.0 outn 42.0 senn 49.65}
+
+# place a cell with its bounding box's lower left corner at x y
+proc place {cell inst x y} {
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell
+    identify $inst
+    select cell $inst
+    set bb [box values]
+    select clear
+    return $bb
+}
+
+# horizontal bus on metal3 with a port label at its left end
+proc bus {net y x1 x2 {port 1}} {
+    paintbox metal3 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
+    if {$port} {
+        box [um $x1] [um [expr {$y-0.15}]] [um [expr {$x1+0.6}]] [um [expr {$y+0.15}]]
+        label $net c metal3
+        port make
+    }
+}
+
+# drop from a metal4 pin at x y to the bus at yb
+proc drop {x y yb} {
+    paintbox metal4 [expr {$x-0.15}] [expr {min($y,$yb)}] [expr {$x+0.15}] [expr {max($y,$yb)}]
+    via $x $yb 3 4
+}
+
+proc core_cell {} {
+    global slice_pins capinfo
+    load core
+
+    # slice row: filter, then gm4 interleaved with the replica
+    set row {
+        gm1  {inp inp  inn inn  outp n1p outn n1n senp s1p senn s1n vref vcm}
+        gm2  {inp n1p  inn n1n  outp n1n outn n1p senp s1n senn s1p vref vcm}
+        gm3a {inp n2p  inn n2n  outp n1n outn n1p senp s1n senn s1p vref vcm}
+        gm3b {inp n2p  inn n2n  outp n1n outn n1p senp s1n senn s1p vref vcm}
+        gm3c {inp n2p  inn n2n  outp n1n outn n1p senp s1n senn s1p vref vcm}
+        gm4a {inp n1p  inn n1n  outp n2p outn n2n senp s2p senn s2n vref vcm}
+        ra   {inp rinp inn rinn outp repp outn repn senp srp senn srn vref vcmr}
+        gm4b {inp n1p  inn n1n  outp n2p outn n2n senp s2p senn s2n vref vcm}
+        rb   {inp rinp inn rinn outp repp outn repn senp srp senn srn vref vcmr}
+        gm4c {inp n1p  inn n1n  outp n2p outn n2n senp s2p senn s2n vref vcm}
+        rc   {inp rinp inn rinn outp repp outn repn senp srp senn srn vref vcmr}
+    }
+    set buses {vcm vcmr inp inn s1p n1p n1n s1n s2p n2p n2n s2n srp repp repn srn rinp rinn}
+    set k 0
+    foreach net $buses { set busy($net) [expr {-1.6 - 0.8*$k}]; incr k }
+
+    set bb [place edge_l edgel 0 0]
+    set x [lindex $bb 2]
+    set x1 $x
+    foreach {inst conn} $row {
+        place slice $inst $x 0
+        foreach {port net} $conn {
+            set px [expr {$x + [dict get $slice_pins $port]}]
+            drop $px 0.3 $busy($net)
+        }
+        set x [expr {$x + 62.0}]
+    }
+    set bb [place edge_r edger $x 0]
+    set xend [lindex $bb 2]
+    foreach net $buses { bus $net $busy($net) 0 $xend }
+
+    # integrating capacitors below the buses, the replica's between node 2's
+    set ytop [expr {$busy([lindex $buses end]) - 1.5}]
+    set cx [expr {$x1 + 300.0}]
+    foreach {cell inst net} {c1 c1p n1p c1 c1n n1n c2 c2p n2p cr crp repp cr crn repn c2 c2n n2n} {
+        lassign $capinfo($cell) pinx piny height
+        set bb [place $cell $inst $cx [expr {$ytop - $height}]]
+        set px [expr {$cx + $pinx}]
+        drop $px [expr {$ytop - $height + $piny}] $busy($net)
+        paintbox metal5 [expr {$cx + 3.0}] [expr {$ytop - 0.5}] [expr {$cx + 7.0}] 1.0
+        set cx [expr {[lindex $bb 2] + 4.0}]
+    }
+
+    # supply and bias pins on the first slice
+    pin vss metal5 0 0 2.0 2.0
+    pin vdd metal5 0 61.8 2.0 63.8
+    foreach {net y} {vbn 12.7 vbpc 33.1 vbnc 33.7 vbp 50.2} {
+        pin $net metal3 $x1 [expr {$y-0.15}] [expr {$x1+0.6}] [expr {$y+0.15}]
+    }
 }
