@@ -3,14 +3,15 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = gm_slice cmfb bias dac comparator divider tgate
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 COSIM = build/cosim/cal_logic_cosim.so
 CONFIG = signoff/firgmcal.toml
 
-.PHONY: all netlists cosim test main signoff comp-mismatch cal-mismatch clean
+.PHONY: all netlists cosim layout plot test main signoff comp-mismatch cal-mismatch clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -30,6 +31,22 @@ $(COSIM): rtl/cal_logic.sv rtl/cal_logic_cosim.sv
 	ln -sf $(abspath rtl/cal_logic_cosim.sv) $(@D)/cal_logic_cosim.v
 	cd $(@D) && ngspice -b -q /usr/local/share/ngspice/scripts/vlnggen -- -sv --top-module cal_logic_cosim cal_logic_cosim.v $(abspath rtl/cal_logic.sv)
 	@test -s $@
+
+layout: build/layout/core.gds
+
+# magic leaves stdin open on a script error, so it reads /dev/null and the
+# rule fails unless a fresh core.gds appears
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(@D)/magic.log 2>&1 || true
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+	for cell in slice c1 c2 cr core; do klayout -zz -r layout/extblock.py -rd gds=$(@D)/$$cell.gds || exit 1; done
+
+plot: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd width=1600
 
 test: all
 	python3 -m pytest -q tests

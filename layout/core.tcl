@@ -746,3 +746,17 @@ proc core_cell {} {
         pin $net metal3 $x1 [expr {$y-0.15}] [expr {$x1+0.6}] [expr {$y+0.15}]
     }
 }
+
+# cells, then the core, each written to build/layout
+slice_cell
+edge_cell edge_l left
+edge_cell edge_r right
+foreach name [dict keys $caps] { cap_cell $name }
+tgate_cell
+core_cell
+file mkdir build/layout
+foreach cell {slice edge_l edge_r c1 c2 cr switch core} {
+    load $cell
+    gds write build/layout/$cell.gds
+}
+quit -noprompt

@@ -32,6 +32,6 @@ for cell in layout.each_cell():
     bodies_done += bodies.count()
 
 if bodies_done == 0:
-    raise SystemExit(f"extblock: no PolyRes in {gds}")
+    raise RuntimeError(f"extblock: no PolyRes in {gds}")
 layout.write(gds)
 print(f"extblock: {bodies_done} resistor bodies in {gds}")
