@@ -41,7 +41,7 @@ build/layout/core.gds: layout/core.tcl layout/extblock.py
 	rm -f $@
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(@D)/magic.log 2>&1 || true
 	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
-	for cell in slice c1 c2 cr core; do klayout -zz -r layout/extblock.py -rd gds=$(@D)/$$cell.gds || exit 1; done
+	klayout -zz -r layout/extblock.py -rd gds=$@
 
 plot: doc/core_layout.png
 

@@ -674,20 +674,58 @@ proc place {cell inst x y} {
     return $bb
 }
 
-# horizontal bus on metal3 with a port label at its left end
-proc bus {net y x1 x2 {port 1}} {
-    paintbox metal3 $x1 [expr {$y-0.15}] $x2 [expr {$y+0.15}]
-    if {$port} {
-        box [um $x1] [um [expr {$y-0.15}]] [um [expr {$x1+0.6}]] [um [expr {$y+0.15}]]
-        label $net c metal3
-        port make
+# buses on metal3 below the row, one track each or shared by nets that do not overlap;
+# every net's bus runs from its first drop to its last, or over a group's common span
+proc buses {y0 pitch tracks} {
+    global busy busx
+    array unset busy; array unset busx
+    set k 0
+    foreach track $tracks {
+        foreach net [split $track ,] { set busy($net) [expr {$y0 - $pitch*$k}] }
+        incr k
     }
 }
 
-# drop from a metal4 pin at x y to the bus at yb
-proc drop {x y yb} {
+# metal4 from a pin at x y down to its net's bus
+proc drop {net x y} {
+    global busy busx
+    if {![info exists busy($net)]} { error "no bus for $net" }
+    set yb $busy($net)
     paintbox metal4 [expr {$x-0.15}] [expr {min($y,$yb)}] [expr {$x+0.15}] [expr {max($y,$yb)}]
     via $x $yb 3 4
+    lappend busx($net) $x
+}
+
+proc draw_buses {groups ports} {
+    global busy busx
+    foreach net [array names busx] {
+        set xs [lsort -real $busx($net)]
+        set span($net) [list [lindex $xs 0] [lindex $xs end]]
+    }
+    foreach group $groups {
+        set lo 1e9; set hi -1e9
+        foreach net $group {
+            lassign $span($net) a b
+            set lo [expr {min($lo,$a)}]; set hi [expr {max($hi,$b)}]
+        }
+        foreach net $group { set span($net) [list $lo $hi] }
+    }
+    foreach net [array names span] {
+        lassign $span($net) a b
+        foreach other [array names span] {
+            if {$other eq $net || $busy($other) != $busy($net)} continue
+            lassign $span($other) c d
+            if {$a < $d + 1.0 && $c < $b + 1.0} { error "buses $net and $other overlap" }
+        }
+        set y $busy($net)
+        set x1 [expr {$a - 0.3}]
+        paintbox metal3 $x1 [expr {$y-0.15}] [expr {$b + 0.3}] [expr {$y+0.15}]
+        if {$net in $ports} {
+            box [um $x1] [um [expr {$y-0.15}]] [um [expr {$x1+0.6}]] [um [expr {$y+0.15}]]
+            label $net c metal3
+            port make
+        }
+    }
 }
 
 proc core_cell {} {
@@ -708,9 +746,7 @@ proc core_cell {} {
         gm4c {inp n1p  inn n1n  outp n2p outn n2n senp s2p senn s2n vref vcm}
         rc   {inp rinp inn rinn outp repp outn repn senp srp senn srn vref vcmr}
     }
-    set buses {vcm vcmr inp inn s1p n1p n1n s1n s2p n2p n2n s2n srp repp repn srn rinp rinn}
-    set k 0
-    foreach net $buses { set busy($net) [expr {-1.6 - 0.8*$k}]; incr k }
+    buses -1.6 1.0 {vcm n1p s1p,s2p inp,srp n2p vcmr n1n s1n,s2n inn,srn n2n rinp repp rinn repn}
 
     set bb [place edge_l edgel 0 0]
     set x [lindex $bb 2]
@@ -718,26 +754,23 @@ proc core_cell {} {
     foreach {inst conn} $row {
         place slice $inst $x 0
         foreach {port net} $conn {
-            set px [expr {$x + [dict get $slice_pins $port]}]
-            drop $px 0.3 $busy($net)
+            drop $net [expr {$x + [dict get $slice_pins $port]}] 0.3
         }
         set x [expr {$x + 62.0}]
     }
-    set bb [place edge_r edger $x 0]
-    set xend [lindex $bb 2]
-    foreach net $buses { bus $net $busy($net) 0 $xend }
+    place edge_r edger $x 0
 
     # integrating capacitors below the buses, the replica's between node 2's
-    set ytop [expr {$busy([lindex $buses end]) - 1.5}]
-    set cx [expr {$x1 + 300.0}]
+    set ytop -18.0
+    set cx [expr {$x1 + 240.0}]
     foreach {cell inst net} {c1 c1p n1p c1 c1n n1n c2 c2p n2p cr crp repp cr crn repn c2 c2n n2n} {
         lassign $capinfo($cell) pinx piny height
         set bb [place $cell $inst $cx [expr {$ytop - $height}]]
-        set px [expr {$cx + $pinx}]
-        drop $px [expr {$ytop - $height + $piny}] $busy($net)
+        drop $net [expr {$cx + $pinx}] [expr {$ytop - $height + $piny}]
         paintbox metal5 [expr {$cx + 3.0}] [expr {$ytop - 0.5}] [expr {$cx + 7.0}] 1.0
         set cx [expr {[lindex $bb 2] + 4.0}]
     }
+    draw_buses {{n1p n1n n2p n2n}} {inp inn n1p n1n n2p n2n s1p s1n s2p s2n srp srn repp repn rinp rinn vcm vcmr}
 
     # supply and bias pins on the first slice
     pin vss metal5 0 0 2.0 2.0
@@ -747,16 +780,16 @@ proc core_cell {} {
     }
 }
 
-# cells, then the core, each written to build/layout
+# cells, then the core
 slice_cell
 edge_cell edge_l left
 edge_cell edge_r right
 foreach name [dict keys $caps] { cap_cell $name }
 tgate_cell
 core_cell
+
+# one gds write per session: a second one drops the pSD of every rppd already written
 file mkdir build/layout
-foreach cell {slice edge_l edge_r c1 c2 cr switch core} {
-    load $cell
-    gds write build/layout/$cell.gds
-}
+load core
+gds write build/layout/core.gds
 quit -noprompt
