@@ -574,12 +574,14 @@ proc cap_cell {name} {
     set capinfo($name) [list [expr {$rmid + 1.3}] $yhigh [lindex $bb 3]]
 }
 
-# transmission gate: four tracks across the cell carry a, b, on and onb
+# transmission gate; its four nets come out on metal4 at the bottom edge
+set switch_pins {b 4.0 on 4.7 a 5.4 onb 6.1}
+
 proc tgate_cell {} {
-    global tgate chan extent verticals
+    global tgate switch_pins chan extent verticals
     array unset chan; array unset extent; set verticals {}
     load switch
-    set W 4.6
+    set W 7.0
 
     paintbox metal1 0 0.2 $W 1.0
     paintbox psd 0 0.25 $W 0.95
@@ -605,12 +607,14 @@ proc tgate_cell {} {
     hook b S [lindex [dict get $p d] 0] 10.85 2
     hook on S [gexit $n right] [dict get $n gy] 1
     hook onb S [gexit $p right] [dict get $p gy] 1
-
-    tracks {on a b onb} 0 $W
-    foreach net {a b on onb} {
+    foreach {net x} $switch_pins {
         set ty [trackof S $net]
-        pin $net metal3 0 [expr {$ty-0.15}] 0.6 [expr {$ty+0.15}]
+        if {$net ne "b"} { via $x $ty 3 4 }
+        vline $net $x 0 $ty
+        reach S $net $x
+        pin $net metal4 [expr {$x-0.15}] 0 [expr {$x+0.15}] 0.6
     }
+    tracks
     pin vss metal1 0 0.2 1.0 1.0
     pin vdd metal1 0 13.6 1.0 14.4
 }
@@ -658,15 +662,21 @@ proc edge_cell {name side} {
     }
     foreach y {0.7} { foreach x {1.0 4.0} { via $x $y 1 5 } }
     foreach y {62.8} { foreach x {1.0 4.0} { via $x $y 1 5 } }
+
+    # supplies for the blocks below the row, out at the bottom edge
+    via 2.5 62.8 1 4
+    pin vdd metal4 2.35 0 2.65 62.8
+    via 3.3 0.7 1 4
+    pin vss metal4 3.15 0 3.45 0.7
 }
 
 # slice pins along the bottom edge, x from the slice's origin
 set slice_pins {senp 14.43 outp 15.8 vref 16.63 inp 17.45 inn 41.0 outn 42.0 senn 49.65}
 
 # place a cell with its bounding box's lower left corner at x y
-proc place {cell inst x y} {
+proc place {cell inst x y {orient 0}} {
     box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell
+    getcell $cell $orient
     identify $inst
     select cell $inst
     set bb [box values]
@@ -684,6 +694,7 @@ proc buses {y0 pitch tracks} {
         foreach net [split $track ,] { set busy($net) [expr {$y0 - $pitch*$k}] }
         incr k
     }
+    return [expr {$y0 - $pitch*($k - 1)}]
 }
 
 # metal4 from a pin at x y down to its net's bus
@@ -729,7 +740,7 @@ proc draw_buses {groups ports} {
 }
 
 proc core_cell {} {
-    global slice_pins capinfo
+    global slice_pins capinfo switch_pins
     load core
 
     # slice row: filter, then gm4 interleaved with the replica
@@ -746,9 +757,11 @@ proc core_cell {} {
         gm4c {inp n1p  inn n1n  outp n2p outn n2n senp s2p senn s2n vref vcm}
         rc   {inp rinp inn rinn outp repp outn repn senp srp senn srn vref vcmr}
     }
-    buses -1.6 1.0 {vcm n1p s1p,s2p inp,srp n2p vcmr n1n s1n,s2n inn,srn n2n rinp repp rinn repn}
+    set ylow [buses -1.6 1.0 {vss vdd vcm n1p s1p,s2p inp,srp n2p vcmr n1n s1n,s2n inn,srn n2n rinp repp rinn repn vtp vtn chopp chopn chop chopb}]
 
     set bb [place edge_l edgel 0 0]
+    drop vdd 2.5 0.3
+    drop vss 3.3 0.3
     set x [lindex $bb 2]
     set x1 $x
     foreach {inst conn} $row {
@@ -759,9 +772,11 @@ proc core_cell {} {
         set x [expr {$x + 62.0}]
     }
     place edge_r edger $x 0
+    drop vdd [expr {$x + 2.5}] 0.3
+    drop vss [expr {$x + 3.3}] 0.3
 
     # integrating capacitors below the buses, the replica's between node 2's
-    set ytop -18.0
+    set ytop [expr {$ylow - 1.5}]
     set cx [expr {$x1 + 240.0}]
     foreach {cell inst net} {c1 c1p n1p c1 c1n n1n c2 c2p n2p cr crp repp cr crn repn c2 c2n n2n} {
         lassign $capinfo($cell) pinx piny height
@@ -770,7 +785,30 @@ proc core_cell {} {
         paintbox metal5 [expr {$cx + 3.0}] [expr {$ytop - 0.5}] [expr {$cx + 7.0}] 1.0
         set cx [expr {[lindex $bb 2] + 4.0}]
     }
-    draw_buses {{n1p n1n n2p n2n}} {inp inn n1p n1n n2p n2n s1p s1n s2p s2n srp srn repp repn rinp rinn vcm vcmr}
+    # replica switches, upside down so that their pins face the buses
+    set switches {
+        si1 {a vtp b chopp on chopb onb chop}
+        si2 {a vtn b chopn on chopb onb chop}
+        si3 {a vtn b chopp on chop onb chopb}
+        si4 {a vtp b chopn on chop onb chopb}
+    }
+    set sx [expr {$cx + 4.0}]
+    foreach {inst conn} $switches {
+        set bb [place switch $inst $sx [expr {$ytop - 14.9}] v]
+        set top [lindex $bb 3]
+        foreach {port net} $conn {
+            drop $net [expr {$sx + [dict get $switch_pins $port]}] [expr {$top - 0.3}]
+        }
+        set sx [lindex $bb 2]
+    }
+    set ysw [expr {$ytop - 14.9}]
+    paintbox metal1 [expr {$sx - 0.5}] [expr {$ysw + 13.9}] [expr {$sx + 1.0}] [expr {$ysw + 14.7}]
+    paintbox metal1 [expr {$sx - 0.5}] [expr {$ysw + 0.5}] [expr {$sx + 1.9}] [expr {$ysw + 1.3}]
+    via [expr {$sx + 0.6}] [expr {$ysw + 14.3}] 1 4
+    drop vss [expr {$sx + 0.6}] [expr {$ysw + 14.3}]
+    via [expr {$sx + 1.5}] [expr {$ysw + 0.9}] 1 4
+    drop vdd [expr {$sx + 1.5}] [expr {$ysw + 0.9}]
+    draw_buses {{n1p n1n n2p n2n}} {inp inn n1p n1n n2p n2n s1p s1n s2p s2n srp srn repp repn rinp rinn vcm vcmr vtp vtn chopp chopn chop chopb}
 
     # supply and bias pins on the first slice
     pin vss metal5 0 0 2.0 2.0
