@@ -32,7 +32,15 @@ $(COSIM): rtl/cal_logic.sv rtl/cal_logic_cosim.sv
 	cd $(@D) && ngspice -b -q /usr/local/share/ngspice/scripts/vlnggen -- -sv --top-module cal_logic_cosim cal_logic_cosim.v $(abspath rtl/cal_logic.sv)
 	@test -s $@
 
-layout: build/layout/core.gds
+layout: build/layout/core.gds build/lvs/core.spice
+
+# schematic that LVS compares with the drawn core: the leaves as subcircuits, then the levels
+CORE_LEAVES = gm_slice cmfb tgate
+CORE_LEVELS = sampler filter replica core
+build/lvs/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) $(CORE_LEVELS:%=spice/%.spice)
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(filter build/xschem/%,$^) > $@
+	cat $(filter spice/%,$^) >> $@
 
 # magic leaves stdin open on a script error, so it reads /dev/null and the
 # rule fails unless a fresh core.gds appears

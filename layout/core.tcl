@@ -6,8 +6,8 @@ set gm_slice {
     MSP  {pmos 84 0.5 12}  MSN  {pmos 84 0.5 12}
     MCP  {pmos 40 0.5 4}   MCN  {pmos 40 0.5 4}
     MKP  {nmos 24 0.5 3}   MKN  {nmos 24 0.5 3}
-    MFP  {nmos 56 2 7}     MFN  {nmos 56 2 7}
-    MGP  {nmos 32 2 4}     MGN  {nmos 32 2 4}
+    MFP  {nmos 64 2 8}     MFN  {nmos 64 2 8}
+    MGP  {nmos 24 2 3}     MGN  {nmos 24 2 3}
     MXTP {pmos 28 0.5 4}   MXTN {pmos 28 0.5 4}
     MXAP {pmos 4 1 1}      MXAN {pmos 4 1 1}
     MXBP {pmos 4 1 1}      MXBN {pmos 4 1 1}
@@ -29,6 +29,10 @@ set caps {
 }
 set tgate {
     M1 {nmos 10 0.13 2}    M2 {pmos 1 0.13 1}
+}
+# sampling network: six equal mim units
+set sampler {
+    unit {cap_cmim 9}
 }
 
 # drawing primitives, all in um on the 5 nm grid
@@ -143,7 +147,7 @@ proc trackof {c net} {
     return $chan($c,$net)
 }
 
-proc vline {net x y1 y2} {
+proc clash {net x y1 y2} {
     global verticals
     set lo [expr {min($y1,$y2)}]; set hi [expr {max($y1,$y2)}]
     foreach v $verticals {
@@ -151,9 +155,17 @@ proc vline {net x y1 y2} {
         set dx [expr {abs($vx - $x)}]
         if {$n eq $net && $dx < 0.005} continue
         if {$dx < 0.605 && $lo < $vhi + 0.45 && $vlo < $hi + 0.45} {
-            error "metal4 of $net at $x $lo $hi meets $n at $vx $vlo $vhi"
+            return "metal4 of $net at $x $lo $hi meets $n at $vx $vlo $vhi"
         }
     }
+    return ""
+}
+
+proc vline {net x y1 y2} {
+    global verticals
+    set problem [clash $net $x $y1 $y2]
+    if {$problem ne ""} { error $problem }
+    set lo [expr {min($y1,$y2)}]; set hi [expr {max($y1,$y2)}]
     lappend verticals [list $net $x $lo $hi]
     paintbox metal4 [expr {$x-0.15}] $lo [expr {$x+0.15}] $hi
 }
@@ -292,9 +304,9 @@ proc slice_cell {} {
 
     # sinks, sources to the bottom rail
     set MFP [dev $gm_slice MFP MFP 2.22 2.0 1]
-    set MGP [dev $gm_slice MGP MGP 20.18 2.0 1]
+    set MGP [dev $gm_slice MGP MGP 22.56 2.0 1]
     set MGN [dev $gm_slice MGN MGN 32.0 2.0 1]
-    set MFN [dev $gm_slice MFN MFN 42.82 2.0 1]
+    set MFN [dev $gm_slice MFN MFN 40.44 2.0 1]
     foreach d [list $MFP $MGP $MGN $MFN] { sbar $d 1.05 }
     dbar $MFP 10.65; dbar $MGP 10.65; dbar $MGN 10.65; dbar $MFN 10.65
     paintbox metal2 [lindex [dict get $MFP d] end] 10.5 [dict get $MGP x1] 10.8
@@ -304,7 +316,7 @@ proc slice_cell {} {
     hook vcmc C [gexit $MGP right] 10.22 1
     hook vcmc C [gexit $MGN left] 10.22 1
     hook fp C 11.89 10.65 2
-    hook fn C 50.3 10.65 2
+    hook fn C 54.87 10.65 2
 
     # cascodes, boosters and the cmfb's nmos
     set y 16.2
@@ -327,7 +339,7 @@ proc slice_cell {} {
         paintbox metal1 [expr {$x-0.15}] 11.4 [expr {$x+0.15}] 15.65
     }
     hook fp C 12.65 15.65 1
-    hook fn C 50.3 15.65 1
+    hook fn C [lindex [dict get $MKN s] end] 15.65 1
     hook vx C [lindex [dict get $MCT s] 0] 15.65 1
     hook vdm C [lindex [dict get $MDC s] 0] 15.65 1
 
@@ -619,6 +631,39 @@ proc tgate_cell {} {
     pin vdd metal1 0 13.6 1.0 14.4
 }
 
+# six mim units in two rows of three; every unit's top plate (t) and bottom
+# plate (b) come out on metal4 at the top edge, in the gaps between columns
+proc sampler_cell {} {
+    global sampler sampler_pins
+    load sampler
+    lassign [dict get $sampler unit] type side
+    set plate [expr {$side + 1.2}]
+    set sampler_pins {}
+    set ytopedge [expr {2*$plate + 2.5}]
+    foreach {row y0 tx bx} [list 0 0.5 11.0 -0.8 1 [expr {$plate + 2.5}] 11.8 -1.6] {
+        for {set col 0} {$col < 3} {incr col} {
+            set x0 [expr {2.0 + 15.2*$col}]
+            box [um $x0] [um $y0] [um $x0] [um $y0]
+            magic::gencell sg13g2::cap_cmim u${row}${col} w $side l $side
+            set ym [expr {$y0 + $plate/2.0}]
+
+            # top plate out on topmetal1 to the right
+            set xt [expr {$x0 + $tx}]
+            paintbox metal6 [expr {$x0 + $plate - 3.0}] [expr {$ym - 1.0}] [expr {$xt + 0.9}] [expr {$ym + 1.0}]
+            topvia $xt $ym
+            via $xt $ym 4 5
+            paintbox metal4 [expr {$xt-0.15}] $ym [expr {$xt+0.15}] $ytopedge
+
+            # bottom plate out on a metal5 tab to the left
+            set xb [expr {$x0 + $bx}]
+            paintbox metal5 [expr {$xb - 0.2}] [expr {$ym - 0.5}] $x0 [expr {$ym + 0.5}]
+            via $xb $ym 4 5
+            paintbox metal4 [expr {$xb-0.15}] $ym [expr {$xb+0.15}] $ytopedge
+            lappend sampler_pins [list $row $col $xt $xb]
+        }
+    }
+}
+
 # edge of the slice row: one dummy of each row's outer device, every terminal on its rail
 proc edge_cell {name side} {
     global gm_slice
@@ -702,7 +747,7 @@ proc drop {net x y} {
     global busy busx
     if {![info exists busy($net)]} { error "no bus for $net" }
     set yb $busy($net)
-    paintbox metal4 [expr {$x-0.15}] [expr {min($y,$yb)}] [expr {$x+0.15}] [expr {max($y,$yb)}]
+    vline $net $x $y $yb
     via $x $yb 3 4
     lappend busx($net) $x
 }
@@ -721,6 +766,7 @@ proc draw_buses {groups ports} {
         }
         foreach net $group { set span($net) [list $lo $hi] }
     }
+    foreach net [lsort [array names span]] { puts "bus $net y $busy($net) x $span($net)" }
     foreach net [array names span] {
         lassign $span($net) a b
         foreach other [array names span] {
@@ -739,25 +785,114 @@ proc draw_buses {groups ports} {
     }
 }
 
-proc core_cell {} {
-    global slice_pins capinfo switch_pins
-    load core
-
-    # slice row: filter, then gm4 interleaved with the replica
-    set row {
-        gm1  {inp inp  inn inn  outp n1p outn n1n senp s1p senn s1n vref vcm}
-        gm2  {inp n1p  inn n1n  outp n1n outn n1p senp s1n senn s1p vref vcm}
-        gm3a {inp n2p  inn n2n  outp n1n outn n1p senp s1n senn s1p vref vcm}
-        gm3b {inp n2p  inn n2n  outp n1n outn n1p senp s1n senn s1p vref vcm}
-        gm3c {inp n2p  inn n2n  outp n1n outn n1p senp s1n senn s1p vref vcm}
-        gm4a {inp n1p  inn n1n  outp n2p outn n2n senp s2p senn s2n vref vcm}
-        ra   {inp rinp inn rinn outp repp outn repn senp srp senn srn vref vcmr}
-        gm4b {inp n1p  inn n1n  outp n2p outn n2n senp s2p senn s2n vref vcm}
-        rb   {inp rinp inn rinn outp repp outn repn senp srp senn srn vref vcmr}
-        gm4c {inp n1p  inn n1n  outp n2p outn n2n senp s2p senn s2n vref vcm}
-        rc   {inp rinp inn rinn outp repp outn repn senp srp senn srn vref vcmr}
+# smallest shift, in steps of 0.2 um, that lets every drop of a block (net, x
+# from the block's origin, y of the pin) reach its bus without meeting another
+proc free_shift {x drops} {
+    global busy
+    for {set k 0} {$k < 60} {incr k} {
+        set shift [expr {0.2*$k}]
+        set ok 1
+        foreach {net dx y} $drops {
+            if {[clash $net [expr {$x + $shift + $dx}] $y $busy($net)] ne ""} { set ok 0; break }
+        }
+        if {$ok} { return [expr {$x + $shift}] }
     }
-    set ylow [buses -1.6 1.0 {vss vdd vcm n1p s1p,s2p inp,srp n2p vcmr n1n s1n,s2n inn,srn n2n rinp repp rinn repn vtp vtn chopp chopn chop chopb}]
+    error "no free place for a block at $x"
+}
+
+# a group of switches side by side, upside down so that their pins face the
+# buses above, rails tied to the supply buses at the group's right end
+proc switch_group {names switches x ytop} {
+    global switch_pins
+    set y [expr {$ytop - 14.9}]
+    set x0 $x
+    foreach inst $names {
+        set drops {}
+        foreach {port net} [dict get $switches $inst] {
+            lappend drops $net [dict get $switch_pins $port] [expr {$ytop - 0.3}]
+        }
+        set x [free_shift $x $drops]
+        set bb [place switch $inst $x $y v]
+        foreach {net dx yp} $drops { drop $net [expr {$x + $dx}] $yp }
+        set x [lindex $bb 2]
+    }
+
+    # rails, ties and well run through the gaps that the shifts left
+    paintbox psd $x0 [expr {$y + 13.95}] $x [expr {$y + 14.65}]
+    paintbox nsd [expr {$x0 + 0.3}] [expr {$y + 0.5}] [expr {$x - 0.3}] [expr {$y + 1.3}]
+    paintbox nwell $x0 $y $x [expr {$y + 4.0}]
+    set drops [list vss 0.6 [expr {$y + 14.3}] vdd 1.5 [expr {$y + 0.9}]]
+    set x [free_shift $x $drops]
+    paintbox metal1 $x0 [expr {$y + 13.9}] [expr {$x + 1.0}] [expr {$y + 14.7}]
+    paintbox metal1 $x0 [expr {$y + 0.5}] [expr {$x + 1.9}] [expr {$y + 1.3}]
+    via [expr {$x + 0.6}] [expr {$y + 14.3}] 1 4
+    drop vss [expr {$x + 0.6}] [expr {$y + 14.3}]
+    via [expr {$x + 1.5}] [expr {$y + 0.9}] 1 4
+    drop vdd [expr {$x + 1.5}] [expr {$y + 0.9}]
+    return [expr {$x + 5.0}]
+}
+
+proc core_cell {} {
+    global slice_pins capinfo switch_pins sampler_pins verticals
+    load core
+    set verticals {}
+
+    # slice row: the output load, the filter, then gm4 interleaved with the replica
+    set row {
+        load {inp outp inn outn outp load outn load senp load senn load vref vcm}
+        gm1  {inp inp  inn inn  outp outp outn outn senp s1p senn s1n vref vcm}
+        gm2  {inp outp inn outn outp outn outn outp senp s1p senn s1n vref vcm}
+        gm3a {inp n2p  inn n2n  outp outn outn outp senp s1p senn s1n vref vcm}
+        gm3b {inp n2p  inn n2n  outp outn outn outp senp s1p senn s1n vref vcm}
+        gm3c {inp n2p  inn n2n  outp outn outn outp senp s1p senn s1n vref vcm}
+        gm4a {inp outp inn outn outp n2p  outn n2n  senp s2p senn s2n vref vcm}
+        gma  {inp rinp inn rinn outp slicep outn slicen senp srp senn srn vref vcmr}
+        gm4b {inp outp inn outn outp n2p  outn n2n  senp s2p senn s2n vref vcm}
+        gmb  {inp rinp inn rinn outp slicep outn slicen senp srp senn srn vref vcmr}
+        gm4c {inp outp inn outn outp n2p  outn n2n  senp s2p senn s2n vref vcm}
+        gmc  {inp rinp inn rinn outp slicep outn slicen senp srp senn srn vref vcmr}
+    }
+
+    # replica switches, the sampling network's and the idle copies'
+    set switches {
+        si1  {a vtp    b chopp  on chopb onb chop}
+        si2  {a vtn    b chopn  on chopb onb chop}
+        si3  {a vtn    b chopp  on chop  onb chopb}
+        si4  {a vtp    b chopn  on chop  onb chopb}
+        si5  {a chopp  b rinp   on preb  onb pre}
+        si6  {a chopn  b rinn   on preb  onb pre}
+        si7  {a vcm    b rinp   on pre   onb preb}
+        si8  {a vcm    b rinn   on pre   onb preb}
+        so1  {a slicep b repp   on chopb onb chop}
+        so2  {a slicen b repn   on chopb onb chop}
+        so3  {a slicep b repn   on chop  onb chopb}
+        so4  {a slicen b repp   on chop  onb chopb}
+        sp1  {a prep   b repp   on pre   onb preb}
+        sp2  {a pren   b repn   on pre   onb preb}
+        rstp {a topp   b vrst   on pre   onb preb}
+        rstn {a topn   b vrst   on pre   onb preb}
+        bp1  {a botp   b vrefp  on pre   onb preb}
+        bp2  {a botp   b vrefn  on preb  onb pre}
+        bn1  {a botn   b vrefn  on pre   onb preb}
+        bn2  {a botn   b vrefp  on preb  onb pre}
+        i1p  {a i1tp   b vrst   on vss   onb vdd}
+        i1n  {a i1tn   b vrst   on vss   onb vdd}
+        i2p  {a i2tp   b vrst   on vss   onb vdd}
+        i2n  {a i2tn   b vrst   on vss   onb vdd}
+    }
+
+    # sampling networks: each unit's top and bottom plate, top row then bottom row,
+    # cs of two units centred on the array, cr in the middle column
+    set samplers {
+        idle1 {outp i1tp  i1tp vrefp  outn i1tn   outn i1tn  i1tn vrefn  outp i1tp}
+        samp  {repp topp  topp botp   repn topn   repn topn  topn botn   repp topp}
+        idle2 {n2p i2tp   i2tp vrefp  n2n i2tn    n2n i2tn   i2tn vrefn  n2p i2tp}
+    }
+
+    set ylow [buses -1.6 1.0 {
+        vss vdd vcm outp s1p,s2p n2p load,inp,i1tp,vcmr outn s1n,s2n n2n inn,i1tn,srp topp,srn
+        topn,slicep botp,slicen botn,rinp rinn repp vrefp,chopp,prep repn vrefn,chopn,pren vrst,vtp
+        pre preb i2tp,chop i2tn,chopb vtn}]
 
     set bb [place edge_l edgel 0 0]
     drop vdd 2.5 0.3
@@ -775,40 +910,43 @@ proc core_cell {} {
     drop vdd [expr {$x + 2.5}] 0.3
     drop vss [expr {$x + 3.3}] 0.3
 
-    # integrating capacitors below the buses, the replica's between node 2's
+    # below the buses: capacitors with the replica's between node 2's, the sampling
+    # networks with their switches, then the replica's switches
     set ytop [expr {$ylow - 1.5}]
-    set cx [expr {$x1 + 240.0}]
-    foreach {cell inst net} {c1 c1p n1p c1 c1n n1n c2 c2p n2p cr crp repp cr crn repn c2 c2n n2n} {
-        lassign $capinfo($cell) pinx piny height
-        set bb [place $cell $inst $cx [expr {$ytop - $height}]]
-        drop $net [expr {$cx + $pinx}] [expr {$ytop - $height + $piny}]
-        paintbox metal5 [expr {$cx + 3.0}] [expr {$ytop - 0.5}] [expr {$cx + 7.0}] 1.0
-        set cx [expr {[lindex $bb 2] + 4.0}]
+    set cx [expr {$x1 + 70.0}]
+    set blocks {
+        c1 c1p outp  c1 c1n outn  switches {i1p i1n} -  sampler idle1 -
+        c2 c2p n2p  cr crp repp  sampler samp -  switches {rstp rstn bp1 bp2 bn1 bn2} -
+        cr crn repn  c2 c2n n2n  sampler idle2 -  switches {i2p i2n} -
+        switches {si1 si2 si3 si4 si5 si6 si7 si8 so1 so2 so3 so4 sp1 sp2} -
     }
-    # replica switches, upside down so that their pins face the buses
-    set switches {
-        si1 {a vtp b chopp on chopb onb chop}
-        si2 {a vtn b chopn on chopb onb chop}
-        si3 {a vtn b chopp on chop onb chopb}
-        si4 {a vtp b chopn on chop onb chopb}
-    }
-    set sx [expr {$cx + 4.0}]
-    foreach {inst conn} $switches {
-        set bb [place switch $inst $sx [expr {$ytop - 14.9}] v]
-        set top [lindex $bb 3]
-        foreach {port net} $conn {
-            drop $net [expr {$sx + [dict get $switch_pins $port]}] [expr {$top - 0.3}]
+    foreach {cell inst net} $blocks {
+        if {$cell eq "sampler"} {
+            set top [expr {$ytop - 0.7}]
+            set drops {}
+            foreach pinpos $sampler_pins {t b} [dict get $samplers $inst] {
+                lassign $pinpos row col xt xb
+                lappend drops $t $xt $top $b $xb $top
+            }
+            set cx [free_shift $cx $drops]
+            set bb [place sampler $inst $cx [expr {$ytop - 22.9}]]
+            foreach {net dx y} $drops { drop $net [expr {$cx + $dx}] $y }
+            set cx [expr {[lindex $bb 2] + 4.0}]
+        } elseif {$cell eq "switches"} {
+            set cx [switch_group $inst $switches $cx $ytop]
+        } else {
+            lassign $capinfo($cell) pinx piny height
+            set cx [free_shift $cx [list $net $pinx [expr {$ytop - $height + $piny}]]]
+            set bb [place $cell $inst $cx [expr {$ytop - $height}]]
+            drop $net [expr {$cx + $pinx}] [expr {$ytop - $height + $piny}]
+            paintbox metal5 [expr {$cx + 3.0}] [expr {$ytop - 0.5}] [expr {$cx + 7.0}] 1.0
+            set cx [expr {[lindex $bb 2] + 4.0}]
         }
-        set sx [lindex $bb 2]
     }
-    set ysw [expr {$ytop - 14.9}]
-    paintbox metal1 [expr {$sx - 0.5}] [expr {$ysw + 13.9}] [expr {$sx + 1.0}] [expr {$ysw + 14.7}]
-    paintbox metal1 [expr {$sx - 0.5}] [expr {$ysw + 0.5}] [expr {$sx + 1.9}] [expr {$ysw + 1.3}]
-    via [expr {$sx + 0.6}] [expr {$ysw + 14.3}] 1 4
-    drop vss [expr {$sx + 0.6}] [expr {$ysw + 14.3}]
-    via [expr {$sx + 1.5}] [expr {$ysw + 0.9}] 1 4
-    drop vdd [expr {$sx + 1.5}] [expr {$ysw + 0.9}]
-    draw_buses {{n1p n1n n2p n2n}} {inp inn n1p n1n n2p n2n s1p s1n s2p s2n srp srn repp repn rinp rinn vcm vcmr vtp vtn chopp chopn chop chopb}
+
+    draw_buses {{outp outn n2p n2n}} {
+        inp inn outp outn n2p n2n s1p s1n s2p s2n repp repn srp srn topp topn
+        vcm vcmr vtp vtn vrst vrefp vrefn prep pren pre preb chop chopb}
 
     # supply and bias pins on the first slice
     pin vss metal5 0 0 2.0 2.0
@@ -824,6 +962,7 @@ edge_cell edge_l left
 edge_cell edge_r right
 foreach name [dict keys $caps] { cap_cell $name }
 tgate_cell
+sampler_cell
 core_cell
 
 # one gds write per session: a second one drops the pSD of every rppd already written
