@@ -31,17 +31,15 @@ xdut vdd 0 inp inn outp outn n2p n2n outp outn n2p n2n repp repn repp repn topp 
 cloadp outp 0 10f
 cloadn outn 0 10f
 
+* each cmfb resistor of the drawn core is a chain of rppd segments whose inner nodes
+* touch nothing but the resistor model, which leaves the first matrix singular
+.option rshunt=1e12
+
 .control
 set num_threads=1
-op
 
-* coarse sweep for the peak, then a fine one around it
-ac dec 20 1meg 100meg
-let g = db(v(outp) - v(outn))
-meas ac fcoarse max_at g
-let fstart = 0.6*fcoarse
-let fstop = 1.6*fcoarse
-ac lin 201 $&fstart $&fstop
+* one sweep, because every analysis solves the operating point again
+ac dec 200 4meg 60meg
 let g = db(v(outp) - v(outn))
 meas ac gain_db max g
 meas ac fpk max_at g
@@ -51,10 +49,10 @@ meas ac fhi when g=$&edge fall=last
 
 * a peak at a sweep end or a band that does not bracket it means the response is not a bandpass
 let fails = 0
-if fpk < 1.5meg
+if fpk < 4.5meg
   let fails = fails + 1
 end
-if fpk > 70meg
+if fpk > 55meg
   let fails = fails + 1
 end
 if flo >= fpk
