@@ -76,6 +76,40 @@ about a minute. The longest single runs are the tone transients (11 to 13 CPU mi
 earlier whole run of the same circuits took 162 CPU minutes and 23 minutes of wall time, so these
 times vary by about a quarter from run to run.
 
+## Drawn core
+
+layout/core.tcl draws the core from the kit's device generators. The slices stand in one row in one
+orientation (the output load, Gm1, Gm2, Gm3a to Gm3c, then Gm4a to Gm4c each followed by one of the
+replica's slices), between two edges of shorted dummy devices that LVS drops. Each slice holds its
+CMFB, its two input pairs as common-centroid quads in wells tied to their common sources, and bias and
+supply lines that run through to the next slice. The node buses run below the row, and below them
+stand the integrating capacitors (the replica's between node 2's), the three sampling networks and
+the replica's switches. The bounding box is 754 um by 133 um (0.100 mm2).
+
+Figures from `signoff run signoff/firgmcal_core.toml --only drc,lvs,pex,faults` and from `signoff sim
+signoff/firgmcal_core.toml response --corner CORNER`, on the extracted core and, with --schematic, on
+its schematic. Bias, DAC and divider are schematics in both.
+
+| check | result |
+|---|---|
+| DRC, the kit's KLayout deck | no violation |
+| LVS against build/lvs/core.spice | 606 devices and 35 ports match |
+| extraction | 6787 fF of wiring capacitance |
+| fault pair_a_well_to_vdd | caught by LVS |
+
+| response at code 32 | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| gain_db, extracted (limit -1.5 to 1.5 dB) | 1.40 | 1.29 | 0.84 | 1.80 |
+| gain_db, schematic | 0.87 | 0.77 | 0.31 | 1.30 |
+| f0_mhz, extracted | 14.37 | 11.82 | 13.57 | 16.89 |
+| f0_mhz, schematic | 16.70 | 13.57 | 15.58 | 19.85 |
+| q, extracted | 3.58 | 3.54 | 3.37 | 3.77 |
+
+The row misses at ff_cold on the extracted core and is listed in signoff/pending. The drawn wiring
+adds about 0.2 to 0.3 pF to each integrating node and about 30 fF to each folding node, so the lead
+resistors sized on the schematic leave more phase lag. The models configuration does not use the
+drawn core yet.
+
 ## State of the design
 
 Every block is a first cut on transistors. In the CI run above (schematics) the circuit calibrates
@@ -114,6 +148,11 @@ the tone bench at the typical corner through signoff and prints their figures. `
 same and runs the pytest suite in tests/. `make signoff` runs every bench at every corner, and
 `.ci/run` is what CI runs.
 
+`make all` also draws the core into build/layout/core.gds (about 5 s) and assembles the schematic that
+LVS compares with it, build/lvs/core.spice. signoff/firgmcal_core.toml judges the drawn core (DRC, LVS,
+extraction and the response bench on the extracted netlist), and `make plot` renders
+doc/core_layout.png from the GDS.
+
 ## Tools
 
 | tool | use |
@@ -122,6 +161,8 @@ same and runs the pytest suite in tests/. `make signoff` runs every bench at eve
 | ngspice 45 | every simulation, with the XSPICE d_cosim model for the sequencer |
 | Verilator | compiles rtl/ into the d_cosim library through ngspice's vlnggen script |
 | xschem | netlists the leaf cells in xschem/ |
+| Magic and netgen | draw the core from the kit's device generators (layout/core.tcl); signoff runs them again for LVS and extraction |
+| KLayout | adds EXTBlock to the rppd bodies of the written GDS, plots the core, and runs the kit's DRC deck inside signoff |
 | Python 3 with NumPy and pytest | the command benches and the measurement code |
 | IHP SG13G2 PDK | device models, rppd, cap_cmim and the sg13g2 standard cells, in $PDK_ROOT/ihp-sg13g2 |
 
@@ -131,8 +172,9 @@ same and runs the pytest suite in tests/. `make signoff` runs every bench at eve
 |---|---|
 | xschem/ | leaf cells: gm_slice, cmfb, bias, dac, comparator, divider, tgate |
 | spice/ | levels above the leaves: filter, replica, core, firgmcal, the wire loads and the sequencer's XSPICE wrapper |
+| layout/ | the core's Magic Tcl script, the EXTBlock patch of its GDS and the plot script |
 | rtl/ | cal_logic, the SAR sequencer, and its one-vector wrapper for d_cosim |
 | benches/ | signoff benches (decks and command benches), the measurement code and the CPU-time report |
-| tests/ | pytest tests of the measurement code and of the sequencer in ngspice |
-| signoff/ | the signoff configuration, the locked limits and the pending list |
+| tests/ | pytest tests of the measurement code and of the sequencer in ngspice, and the planted faults |
+| signoff/ | the signoff configurations (the whole circuit and the drawn core), the locked limits and the pending list |
 | doc/ | design review, design notes |
