@@ -298,7 +298,7 @@ proc slice_cell {} {
     paintbox metal1 0 62.3 $W 63.3
 
     # channels, bottom track first
-    channel C 12.1 {fp,fn vbn vcmc vdm vx}
+    channel C 12.1 {fp,fn vx vdm vcmc vbn}
     channel B 26.5 {vx,vdm,xmn senp,vbc,senn vcmc xmp,fn gp,gn outp,outn vss inp inn fp vref vbpc vbnc}
     channel A 46.0 {xsp,sa,xsn tp,sb,tn sa1 sb1 sa2 sb2 vbc vbp}
 
@@ -517,9 +517,12 @@ proc slice_cell {} {
     foreach x {5 25 35 55} { via $x 0.7 1 5 }
     foreach x {10 25 35 50} { via $x 62.8 1 5 }
 
+    global slice_bias
+    set slice_bias {}
     foreach {net c} {vbn C vbpc B vbnc B vbp A} {
         set ty [trackof $c $net]
         pin $net metal3 0 [expr {$ty-0.15}] 0.6 [expr {$ty+0.15}]
+        lappend slice_bias $net $ty
     }
     pin vss metal1 0 0.2 1.0 1.2
     pin vdd metal1 0 62.3 1.0 63.3
@@ -833,7 +836,7 @@ proc switch_group {names switches x ytop} {
 }
 
 proc core_cell {} {
-    global slice_pins capinfo switch_pins sampler_pins verticals
+    global slice_pins capinfo switch_pins sampler_pins verticals slice_bias
     load core
     set verticals {}
 
@@ -889,8 +892,10 @@ proc core_cell {} {
         idle2 {n2p i2tp   i2tp vrefp  n2n i2tn    n2n i2tn   i2tn vrefn  n2p i2tp}
     }
 
+    # each node bus lies between its own sense bus and a supply, so that node 1 and node 2
+    # see no coupling to each other, which would act as a negative damping conductance
     set ylow [buses -1.6 1.0 {
-        vss vdd vcm outp s1p,s2p n2p load,inp,i1tp,vcmr outn s1n,s2n n2n inn,i1tn,srp topp,srn
+        s1p outp vss n2p s2p load,inp,i1tp,vcmr s1n outn vdd n2n s2n vcm inn,i1tn,srp topp,srn
         topn,slicep botp,slicen botn,rinp rinn repp vrefp,chopp,prep repn vrefn,chopn,pren vrst,vtp
         pre preb i2tp,chop i2tn,chopb vtn}]
 
@@ -951,7 +956,7 @@ proc core_cell {} {
     # supply and bias pins on the first slice
     pin vss metal5 0 0 2.0 2.0
     pin vdd metal5 0 61.8 2.0 63.8
-    foreach {net y} {vbn 12.7 vbpc 33.1 vbnc 33.7 vbp 50.2} {
+    foreach {net y} $slice_bias {
         pin $net metal3 $x1 [expr {$y-0.15}] [expr {$x1+0.6}] [expr {$y+0.15}]
     }
 }
