@@ -84,7 +84,7 @@ replica's slices), between two edges of shorted dummy devices that LVS drops. Ea
 CMFB, its two input pairs as common-centroid quads in wells tied to their common sources, and bias and
 supply lines that run through to the next slice. The node buses run below the row, and below them
 stand the integrating capacitors (the replica's between node 2's), the three sampling networks and
-the replica's switches. The bounding box is 754 um by 133 um (0.100 mm2).
+the replica's switches. The bounding box is 754 um by 135 um (0.102 mm2).
 
 Figures from `signoff run signoff/firgmcal_core.toml --only drc,lvs,pex,faults` and from `signoff sim
 signoff/firgmcal_core.toml response --corner CORNER`, on the extracted core and, with --schematic, on
@@ -94,21 +94,21 @@ its schematic. Bias, DAC and divider are schematics in both.
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
 | LVS against build/lvs/core.spice | 606 devices and 35 ports match |
-| extraction | 6787 fF of wiring capacitance |
+| extraction | 6780 fF of wiring capacitance |
 | fault pair_a_well_to_vdd | caught by LVS |
 
 | response at code 32 | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| gain_db, extracted (limit -1.5 to 1.5 dB) | 1.40 | 1.29 | 0.84 | 1.80 |
+| gain_db, extracted (limit -1.5 to 1.5 dB) | 1.39 | 1.29 | 0.84 | 1.79 |
 | gain_db, schematic | 0.87 | 0.77 | 0.31 | 1.30 |
 | f0_mhz, extracted | 14.37 | 11.82 | 13.57 | 16.89 |
 | f0_mhz, schematic | 16.70 | 13.57 | 15.58 | 19.85 |
-| q, extracted | 3.58 | 3.54 | 3.37 | 3.77 |
+| q, extracted | 3.56 | 3.53 | 3.36 | 3.75 |
 
-The row misses at ff_cold on the extracted core and is listed in signoff/pending. The drawn wiring
-adds about 0.2 to 0.3 pF to each integrating node and about 30 fF to each folding node, so the lead
-resistors sized on the schematic leave more phase lag. The models configuration does not use the
-drawn core yet.
+The row misses at ff_cold on the extracted core and is listed in signoff/pending. Most of the rise
+against the schematic comes from the wiring of the folding nodes, about 30 fF each, which the lead
+resistors sized on the schematic do not cancel. The models configuration does not use the drawn
+core yet.
 
 ## State of the design
 
