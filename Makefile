@@ -3,14 +3,15 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 CELLS = gm_slice cmfb bias dac comparator divider tgate load
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 COSIM = build/cosim/cal_logic_cosim.so
 CONFIG = signoff/firgmcal.toml
 
-.PHONY: all netlists cosim test main signoff rules comp-mismatch cal-mismatch clean
+.PHONY: all netlists cosim layout plot test main signoff rules comp-mismatch cal-mismatch clean
 
-all: netlists cosim
+all: netlists cosim layout
 
 netlists: $(NETLISTS)
 
@@ -30,6 +31,30 @@ $(COSIM): rtl/cal_logic.sv rtl/cal_logic_cosim.sv
 	ln -sf $(abspath rtl/cal_logic_cosim.sv) $(@D)/cal_logic_cosim.v
 	cd $(@D) && ngspice -b -q /usr/local/share/ngspice/scripts/vlnggen -- -sv --top-module cal_logic_cosim cal_logic_cosim.v $(abspath rtl/cal_logic.sv)
 	@test -s $@
+
+layout: build/layout/core.gds build/lvs/core.spice
+
+# schematic that LVS compares with the drawn core: the leaves as subcircuits, then the levels
+CORE_LEAVES = gm_slice cmfb tgate load
+CORE_LEVELS = sampler filter replica core
+build/lvs/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) $(CORE_LEVELS:%=spice/%.spice)
+	@mkdir -p $(@D)
+	sed -e 's/^\*\*\.subckt/.subckt/' -e 's/^\*\*\.ends/.ends/' -e '/^\.end$$/d' $(filter build/xschem/%,$^) > $@
+	cat $(filter spice/%,$^) >> $@
+
+# magic leaves stdin open on a script error, so it reads /dev/null and the
+# rule fails unless a fresh core.gds appears
+build/layout/core.gds: layout/core.tcl layout/extblock.py
+	@mkdir -p $(@D)
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/core.tcl < /dev/null > $(@D)/magic.log 2>&1 || true
+	@test -s $@ || { tail -20 $(@D)/magic.log; exit 1; }
+	klayout -zz -r layout/extblock.py -rd gds=$@
+
+plot: doc/core_layout.png
+
+doc/core_layout.png: build/layout/core.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@ -rd width=1600
 
 test: all
 	python3 -m pytest -q tests
