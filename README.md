@@ -93,7 +93,9 @@ its schematic. Bias, DAC and divider are schematics in both.
 | check | result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS against build/lvs/core.spice | 606 devices and 35 ports match |
+| LVS against build/lvs/core.spice | fails: the drawn output load is still a whole slice with its CMFB, while the schematic now uses the load leaf (listed in signoff/pending) |
+| LU.b, the project's own script (`make rules`) | no violation, 196 N+ areas in p-well and 12 ties, every N+ point within 15 um of a tie |
+| wide-line spacing, the project's own script (`make rules`) | no violation on Metal1 to Metal5 (no TopMetal2 drawn) |
 | extraction | 6780 fF of wiring capacitance |
 | fault pair_a_well_to_vdd | caught by LVS |
 
