@@ -5,6 +5,7 @@ module cal_logic (
     output logic       pre,
     output logic       chop,
     output logic       strobe,
+    output logic       sample,
     output logic [6:0] therm,
     output logic [2:0] bin,
     output logic       done,
@@ -24,6 +25,7 @@ module cal_logic (
   logic [2:0] phase;
   logic [2:0] bit_index;
   logic       integrate;
+  logic       hold;
   logic       precharge_early;
   logic [5:0] decided_code;
 
@@ -40,6 +42,7 @@ module cal_logic (
       bit_index <= 3'd5;
       code      <= 6'd32;
       integrate <= 1'b0;
+      hold      <= 1'b0;
       chop      <= 1'b0;
       strobe    <= 1'b0;
       done      <= 1'b0;
@@ -58,12 +61,14 @@ module cal_logic (
         SEARCH: begin
           phase <= phase + 3'd1;
           case (phase)
+            3'd1: hold <= 1'b1;
             3'd3: integrate <= 1'b1;
             3'd4: chop <= 1'b1;
             3'd5: strobe <= 1'b1;
             3'd6: begin
               code      <= decided_code;
               integrate <= 1'b0;
+              hold      <= 1'b0;
               chop      <= 1'b0;
               strobe    <= 1'b0;
               if (bit_index == 3'd0) begin
@@ -92,6 +97,10 @@ module cal_logic (
   end
 
   assign pre = ~integrate | precharge_early;
+
+  // the sampling network lets go two cycles before the replica, so that the
+  // reference capacitors cross over while the precharge still holds the replica
+  assign sample = ~hold | precharge_early;
 
   // dac segments
   for (genvar i = 0; i < 7; i++) begin : segment

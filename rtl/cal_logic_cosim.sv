@@ -1,7 +1,7 @@
 // vlnggen reorders separate ports, so d_cosim sees one vector each way
 module cal_logic_cosim (
     input  logic [2:0]  in,
-    output logic [20:0] out
+    output logic [21:0] out
 );
 
   cal_logic logic_core (
@@ -11,6 +11,7 @@ module cal_logic_cosim (
       .pre      (out[20]),
       .chop     (out[19]),
       .strobe   (out[18]),
+      .sample   (out[21]),
       .therm    (out[17:11]),
       .bin      (out[10:8]),
       .done     (out[7]),

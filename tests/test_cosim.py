@@ -20,7 +20,7 @@ TARGETS = [0, 1, 22, 41, 62, 63]
 THERM = [f"t{i}" for i in range(7)]
 BIN = [f"b{i}" for i in range(3)]
 CODE = [f"c{i}" for i in range(6)]
-COLUMNS = ["time", "clk", "rst_n", "cmp", "pre", "chop", "strobe", "done", "range_err"] + CODE + THERM + BIN
+COLUMNS = ["time", "clk", "rst_n", "cmp", "pre", "chop", "strobe", "sample", "done", "range_err"] + CODE + THERM + BIN
 
 
 def start(target, outdir):
@@ -81,6 +81,7 @@ def test_final_code(runs, target):
     assert level(run, "done", end)
     assert level(run, "range_err", end) == (target in (0, 63))
     assert level(run, "pre", end)
+    assert level(run, "sample", end)
     assert not level(run, "chop", end)
     assert not level(run, "strobe", end)
 
@@ -107,6 +108,7 @@ def test_reset_state(runs):
     assert code_at(run, when) == 32
     assert [level(run, name, when) for name in THERM] == [True] * 4 + [False] * 3
     assert level(run, "pre", when)
+    assert level(run, "sample", when)
     for name in ["chop", "strobe", "done", "range_err"] + BIN:
         assert not level(run, name, when), name
 
@@ -125,6 +127,8 @@ def test_cycle_table(runs, bit):
 
     assert [during(p, "pre") for p in range(8)] == [True] * 4 + [False] * 3 + [True]
     assert during(6, "pre", late=True)
+    assert [during(p, "sample") for p in range(8)] == [True] * 2 + [False] * 5 + [True]
+    assert during(6, "sample", late=True)
     assert [during(p, "chop") for p in range(8)] == [False] * 5 + [True] * 2 + [False]
     assert [during(p, "strobe") for p in range(8)] == [False] * 6 + [True] + [False]
 
@@ -135,6 +139,10 @@ def test_cycle_table(runs, bit):
     assert len(middle) == 1
     pre_rise = rising(run["time"], run["pre"])
     assert np.any((pre_rise > middle[0]) & (pre_rise < middle[0] + 1e-9))
+    sample_fall = falling(run["time"], run["sample"])
+    assert np.any((sample_fall > cycle[2]) & (sample_fall < cycle[2] + 1e-9))
+    sample_rise = rising(run["time"], run["sample"])
+    assert np.any((sample_rise > middle[0]) & (sample_rise < middle[0] + 1e-9))
 
     # strobe is still high when the decision edge samples cmp
     assert level(run, "strobe", cycle[7])

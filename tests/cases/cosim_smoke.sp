@@ -21,13 +21,14 @@ bcmp cmp_source 0 v={vdd}/2*(1+tanh(20*((v(c0)+2*v(c1)+4*v(c2)+8*v(c3)+16*v(c4)+
 rcmp cmp_source cmp 1k
 ccmp cmp 0 20f
 
-xlogic clk rst_n cmp pre chop strobe t0 t1 t2 t3 t4 t5 t6 b0 b1 b2 done range_err
+xlogic clk rst_n cmp pre chop strobe sample t0 t1 t2 t3 t4 t5 t6 b0 b1 b2 done range_err
 + c0 c1 c2 c3 c4 c5 cal_logic
 
 * buffer input loads
 cpre pre 0 3f
 cchop chop 0 3f
 cstrobe strobe 0 3f
+csample sample 0 3f
 ct0 t0 0 3f
 ct1 t1 0 3f
 ct2 t2 0 3f
@@ -64,7 +65,7 @@ tran 100p 1.5u
 
 set wr_singlescale
 set wr_vecnames
-wrdata $outdir/cosim_smoke_$code_target clk rst_n cmp pre chop strobe done range_err c0 c1 c2 c3 c4 c5 t0 t1 t2 t3 t4 t5 t6 b0 b1 b2
+wrdata $outdir/cosim_smoke_$code_target clk rst_n cmp pre chop strobe sample done range_err c0 c1 c2 c3 c4 c5 t0 t1 t2 t3 t4 t5 t6 b0 b1 b2
 meas tran done_time when v(done)=half_vdd rise=1
 .endc
 
