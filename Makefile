@@ -3,7 +3,7 @@ export PDK_ROOT
 export PDK = ihp-sg13g2
 
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
-CELLS = gm_slice cmfb bias dac comparator divider tgate
+CELLS = gm_slice cmfb bias dac comparator divider tgate plate_reset idle_plate
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 COSIM = build/cosim/cal_logic_cosim.so
 CONFIG = signoff/firgmcal.toml
