@@ -4,7 +4,7 @@ export PDK = ihp-sg13g2
 
 XSCHEMRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-CELLS = gm_slice cmfb bias dac comparator divider tgate load
+CELLS = gm_slice cmfb bias dac comparator divider tgate load plate_reset idle_plate
 NETLISTS = $(CELLS:%=build/xschem/%.spice)
 COSIM = build/cosim/cal_logic_cosim.so
 CONFIG = signoff/firgmcal.toml
@@ -35,7 +35,7 @@ $(COSIM): rtl/cal_logic.sv rtl/cal_logic_cosim.sv
 layout: build/layout/core.gds build/lvs/core.spice
 
 # schematic that LVS compares with the drawn core: the leaves as subcircuits, then the levels
-CORE_LEAVES = gm_slice cmfb tgate load
+CORE_LEAVES = gm_slice cmfb tgate load plate_reset idle_plate
 CORE_LEVELS = sampler filter replica core
 build/lvs/core.spice: $(CORE_LEAVES:%=build/xschem/%.spice) $(CORE_LEVELS:%=spice/%.spice)
 	@mkdir -p $(@D)
