@@ -29,11 +29,13 @@ cloadn n1n 0 10f
 * replica in its integration window, chopper still, so its cmfb alone holds the common mode
 vpre pre 0 0
 vpreb preb 0 {vdd}
+vsample sample 0 0
+vsampleb sampleb 0 {vdd}
 vchop chop 0 0
 vchopb chopb 0 {vdd}
 
 xdut vdd 0 inp inn n1p n1n n2p n2n s1p s1n s2p s2n nrp nrn srp srn topp topn
-+ vbp vbpc vbnc vbn vcm vcmr vcm vcm vrst vrefp vrefn prep pren pre preb chop chopb core
++ vbp vbpc vbnc vbn vcm vcmr vcm vcm vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb core
 xwires 0 n1p n1n n2p n2n nrp nrn topp topn vbp vbpc vbnc vbn core_wires
 
 * loop probes between each node and its cmfb sense ports, zero unless the case is measured

@@ -24,10 +24,12 @@ rsn inn_s inn 1k
 * core with every cmfb sense port on its node, precharge on and the chopper still
 vpre pre 0 {vdd}
 vpreb preb 0 0
+vsample sample 0 {vdd}
+vsampleb sampleb 0 0
 vchop chop 0 0
 vchopb chopb 0 {vdd}
 xdut vdd 0 inp inn outp outn n2p n2n outp outn n2p n2n repp repn repp repn topp topn
-+ vbp vbpc vbnc vbn vcm vcmr vtp vtn vrst vrefp vrefn prep pren pre preb chop chopb core
++ vbp vbpc vbnc vbn vcm vcmr vtp vtn vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb core
 cloadp outp 0 10f
 cloadn outn 0 10f
 

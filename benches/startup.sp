@@ -9,9 +9,9 @@ firgmcal start-up from a supply ramp
 .model cal_logic_model d_cosim simulation="$ROOT/build/cosim/cal_logic_cosim.so" delay=150p
 
 xdut vdd 0 inp inn outp outn vrefp vrefn iref clk rst_n done range_err code0 code1 code2 code3 code4 code5
-+ clk_l rst_l cmp_l pre_l chop_l strobe_l t0_l t1_l t2_l t3_l t4_l t5_l t6_l b0_l b1_l b2_l
++ clk_l rst_l cmp_l pre_l chop_l strobe_l sample_l t0_l t1_l t2_l t3_l t4_l t5_l t6_l b0_l b1_l b2_l
 + done_l err_l c0_l c1_l c2_l c3_l c4_l c5_l firgmcal
-xlogic clk_l rst_l cmp_l pre_l chop_l strobe_l t0_l t1_l t2_l t3_l t4_l t5_l t6_l b0_l b1_l b2_l
+xlogic clk_l rst_l cmp_l pre_l chop_l strobe_l sample_l t0_l t1_l t2_l t3_l t4_l t5_l t6_l b0_l b1_l b2_l
 + done_l err_l c0_l c1_l c2_l c3_l c4_l c5_l cal_logic
 
 * supply ramp from 0 v, settled at 200 ns; references and iref follow it

@@ -11,7 +11,7 @@ COSIM = ROOT / "build" / "cosim" / "cal_logic_cosim.so"
 CLOCK_PERIOD = 25e-9
 FIRST_EDGE = 12.5e-9
 RELEASE = 100e-9
-LOGIC_INPUTS = ["pre", "chop", "strobe"] + [f"t{i}" for i in range(7)] + [f"b{i}" for i in range(3)]
+LOGIC_INPUTS = ["pre", "chop", "strobe", "sample"] + [f"t{i}" for i in range(7)] + [f"b{i}" for i in range(3)]
 LOGIC_STATUS = ["done", "err"] + [f"c{i}" for i in range(6)]
 
 PORTS = ("vdd 0 inp inn outp outn vrefp vrefn iref clk rst_n done range_err code0 code1 code2 code3 code4 code5 "
@@ -68,7 +68,7 @@ def supplies(vdd, load_farad=10e-15):
 
 
 def code_sources(vdd, code):
-    levels = {"pre": 1, "chop": 0, "strobe": 0}
+    levels = {"pre": 1, "chop": 0, "strobe": 0, "sample": 1}
     levels |= {f"t{i}": int((code >> 3) > i) for i in range(7)}
     levels |= {f"b{i}": (code >> i) & 1 for i in range(3)}
     levels |= {"done": 0, "err": 0} | {f"c{i}": (code >> i) & 1 for i in range(6)}

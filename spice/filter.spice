@@ -43,6 +43,6 @@ xc2n c2n vss cap_cmim w=27.8u l=27.8u
 xload vdd vss n1p n1n vbp load
 
 * idle copies of the sampling network, so that node 1 and node 2 carry the replica's comparator load
-xidle1 vdd vss n1p n1n vrst vrefp vrefn sampler_idle
-xidle2 vdd vss n2p n2n vrst vrefp vrefn sampler_idle
+xidle1 vss n1p n1n vrst vrefp vrefn sampler_idle
+xidle2 vss n2p n2n vrst vrefp vrefn sampler_idle
 .ends filter

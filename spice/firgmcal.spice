@@ -3,15 +3,15 @@
 
 .subckt firgmcal vdd vss inp inn outp outn vrefp vrefn iref clk rst_n done range_err
 + code0 code1 code2 code3 code4 code5
-+ clk_l rst_l cmp_l pre_l chop_l strobe_l t0_l t1_l t2_l t3_l t4_l t5_l t6_l b0_l b1_l b2_l
++ clk_l rst_l cmp_l pre_l chop_l strobe_l sample_l t0_l t1_l t2_l t3_l t4_l t5_l t6_l b0_l b1_l b2_l
 + done_l err_l c0_l c1_l c2_l c3_l c4_l c5_l
 xcore vdd vss inp inn outp outn n2p n2n outp outn n2p n2n repp repn repp repn topp topn
-+ vbp vbpc vbnc vbn vcm vcmr vtp vtn vrst vrefp vrefn prep pren pre preb chop chopb core
++ vbp vbpc vbnc vbn vcm vcmr vtp vtn vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb core
 xwires vss outp outn n2p n2n repp repn topp topn vbp vbpc vbnc vbn core_wires
 xbias vdd vss idac vbp vbpc vbn vbnc bias
 xdac vdd vss iref idac t0 t1 t2 t3 t4 t5 t6 b0 b1 b2 dac
 xdivider vrefp vrefn vss vcm vcmr vtp vtn vrst prep pren divider
-xcomp vdd vss topp topn vrst vrst strobe q qb comparator
+xcomp vdd vss topp topn strobe q qb comparator
 
 * inputs to the sequencer
 xbclk clk_l clk vdd vss sg13g2_buf_1
@@ -24,6 +24,8 @@ xipre preb pre vdd vss sg13g2_inv_2
 xbchop chop chop_l vdd vss sg13g2_buf_2
 xichop chopb chop vdd vss sg13g2_inv_2
 xbstrobe strobe strobe_l vdd vss sg13g2_buf_2
+xbsample sample sample_l vdd vss sg13g2_buf_2
+xisample sampleb sample vdd vss sg13g2_inv_2
 
 * dac code
 xbt0 t0 t0_l vdd vss sg13g2_buf_1

@@ -2,7 +2,7 @@
 * outp and outn carry the caps, the precharge and the sampling network's cs
 
 .subckt replica vdd vss outp outn sensep sensen topp topn vbp vbpc vbnc vbn vcmr vcm vtp vtn vrst
-+ vrefp vrefn prep pren pre preb chop chopb
++ vrefp vrefn prep pren pre preb sample sampleb chop chopb
 * input chopper
 xsi1 vdd vss vtp chopp chopb chop tgate
 xsi2 vdd vss vtn chopn chopb chop tgate
@@ -39,5 +39,7 @@ xcp capp vss cap_cmim w=28.8u l=28.8u
 xrn outn capn vss rppd w=2u l=2.4u b=0
 xcn capn vss cap_cmim w=28.8u l=28.8u
 
-xsampler vdd vss outp outn topp topn vrst vrefp vrefn pre preb sampler
+* the sampling network lets go while the precharge still holds outp and outn, so the crossover
+* of its reference capacitors kicks the precharge ladder and not the step
+xsampler vdd vss outp outn topp topn vrst vrefp vrefn sample sampleb sampler
 .ends replica
