@@ -9,7 +9,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 COSIM = build/cosim/cal_logic_cosim.so
 CONFIG = signoff/firgmcal.toml
 
-.PHONY: all netlists cosim layout plot test main signoff rules comp-mismatch cal-mismatch clean
+.PHONY: all netlists cosim layout plot test main signoff rules comp-mismatch cal-mismatch crossings clean
 
 all: netlists cosim layout
 
@@ -82,6 +82,10 @@ comp-mismatch: all
 
 cal-mismatch: all
 	signoff sim $(CONFIG) cal --corner tt --samples 30
+
+# each block's shortest bench and cal at the crossings of the ranges, recorded in doc/design_notes.rst
+crossings: all
+	signoff run crossings/firgmcal_crossings.toml -j 2
 
 clean:
 	rm -rf build
