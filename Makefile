@@ -9,9 +9,17 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 COSIM = build/cosim/cal_logic_cosim.so
 CONFIG = signoff/firgmcal.toml
 
-.PHONY: all netlists cosim layout plot test main signoff rules comp-mismatch cal-mismatch crossings clean
+.PHONY: all python netlists cosim layout plot test main signoff rules comp-mismatch cal-mismatch crossings clean
 
-all: netlists cosim layout
+all: python netlists cosim layout
+
+# the python packages that the benches, tests and rule scripts import
+python: build/python.stamp
+
+build/python.stamp: requirements.txt
+	@mkdir -p $(@D)
+	python3 -m pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
 
 netlists: $(NETLISTS)
 
@@ -58,6 +66,7 @@ doc/core_layout.png: build/layout/core.gds layout/plot.py
 
 test: all
 	python3 -m pytest -q tests
+	$(MAKE) rules
 
 main: all
 	signoff sim $(CONFIG) cal --corner tt --samples 0

@@ -60,6 +60,7 @@ def calibration_deck(env):
     results = ["iref_v", "t_done", "supply_a", "rep_cm", "rep_cmn", "err_v"]
     results += [f"code{i}_v" for i in range(6)]
     results += [f"start{bit}_v" for bit in bits]
+    results += [f"t_{event}{bit}" for event in ("release", "strobe") for bit in bits]
     results += [f"{name}_{event}{bit}" for name in probes for event in ("release", "strobe") for bit in bits]
     lines += [f"echo result {name} $&{name}" for name in results]
     lines += ["rusage time", ".endc"]
@@ -101,6 +102,8 @@ def main():
     print(f"power_mw = {-values['supply_a'] * env['vdd'] * 1e3:.4f}")
     starts = [values[f"start{bit}_v"] for bit in range(1, 7)]
     print(f"start_error_mv = {max(abs(start + 0.2) for start in starts) * 1e3:.3f}")
+    windows = [values[f"t_strobe{bit}"] - values[f"t_release{bit}"] for bit in range(1, 7)]
+    print(f"window_error_pct = {100 * (sum(windows) / len(windows) / (2 * tb.CLOCK_PERIOD) - 1):.4f}")
     for name in ("vcm", "vrefp", "ktap"):
         print(f"{name}_drift_mv = {drift_mv(values, name):.3f}")
     print(f"replica_cm_after_done_v = {(values['rep_cm'] + values['rep_cmn']) / 2:.4f}")
