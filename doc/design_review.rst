@@ -104,3 +104,112 @@ prints a figure that no limit judges, the figure is only printed and is read fro
      - Simulation is budgeted at 150 core-minutes, the comparator offset is found by bisection, and
        mismatch samples run at the typical corner only.
      - the CPU time of each bench from a whole signoff run, in the README
+
+Review of the first whole run
+-----------------------------
+
+The first whole circuit was read from its CI run (schematic, four corners, eight mismatch samples)
+as netlists, waveforms and figures, and the plan was revised. The revised plan was reviewed again
+by reading. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The comparator compared four inputs in one quad, and its trip moved 1.8 mV per mV of the
+       replica's common mode, which itself moved 30 mV from bit to bit. ss_hot calibrated to
+       12.24 MHz and five of eight mismatch samples fell outside at tt.
+     - blocks f0_calibrated, f0_mismatch, main_corners
+     - The comparison is made in the charge domain: Cs (two units) on each replica output and Cr (one
+       unit) on each StrongARM input, so the trip is Vref by a capacitor ratio and the StrongARM sits
+       at its own common mode.
+     - comp prints the trip against Vref with the replica common mode at 0.38, 0.42 and 0.46 V
+   * - R2
+     - k had been raised from 0.2122 to 0.2495 at tt, which hid R1 and R3 there and moved the error
+       to the other corners.
+     - blocks f0_calibrated at three corners
+     - Each systematic term is measured and itemised, and only their sum, at most 3% of k, goes into
+       the ladder.
+     - design notes, section on k; f0_calibrated at every corner
+   * - R3
+     - Slices isolated during precharge shared their drain charge with the caps at release and moved
+       the start point by 30 mV.
+     - blocks f0_calibrated at the slow corners
+     - The slices stay on their caps with their inputs at vcm, from a precharge ladder of its own with
+       equal source resistance on both sides.
+     - cal prints start_error_mv and the drift of vcm, vrefp and the k taps at every release and strobe
+   * - R4
+     - After a supply ramp the replica's common mode settled about 1 us later than the reset release,
+       and the output load sat 46 to 84 mV off.
+     - blocks startup_common_mode
+     - vbpc, the slow node, gets a start-up path, the vbn branch is widened so the sinks follow a code
+       step, and rst_n is released 0.5 us after vdd settles.
+     - startup_common_mode at every corner
+   * - R5
+     - Q read 3.36 and the gain at f0 1.02 dB at tt, from about 1 deg of phase left after the lead
+       resistors.
+     - costs q_calibrated and gain_at_f0
+     - The lead resistors are sized on the extracted core from the response at code 32.
+     - gm prints the phase of Gm at codes 0, 32 and 63; q_calibrated, gain_at_f0 and core_gain_at_f0
+   * - R6
+     - gm_gain had 1.6 dB of margin at ss_hot and the CM loop 3.9 deg at ff_cold, before any layout.
+     - costs margin on the extracted core
+     - The DAC unit falls to iref/20, so code 63 carries less current, and the CMFB steers 1.5 units
+       of 5.5 rather than 2 of 5.5.
+     - gm_gain and cmfb_phase_margin at every corner, cmfb on the core
+   * - R7
+     - The estimated wire loads sat inside the core's netlist, which LVS would refuse.
+     - blocks the core's LVS
+     - The wire loads sit at the core's ports, at the level above, only while the core is schematic.
+     - lvs of firgmcal_core
+   * - R8
+     - Three leaves were label grids written by scripts, with no drawn connection.
+     - costs review and reuse
+     - gm_slice, cmfb, bias and the comparator are drawn in xschem with wires; the DAC stays generated
+       beside its script.
+     - the schematics in xschem/
+   * - R9
+     - make main and make test did not install the Python packages they use.
+     - costs the two-command set-up
+     - make installs requirements.txt before it builds anything.
+     - .ci/run on a clean clone with an empty HOME
+   * - R10
+     - The tone transient took 12 to 13 CPU-minutes a corner.
+     - costs CI time
+     - The transient ends six periods of the tone after a 0.4 us settling past done, on a 0.2 ns step.
+     - the CPU time of every bench from the whole run, in the README
+   * - R11
+     - A static preamplifier would lag the replica's 8 mV/ns ramp by 3 to 6 ns, so f0 would read 6 to
+       14% high.
+     - blocks f0_calibrated and f0_mismatch
+     - The StrongARM decides directly on the top plates of the sampling network.
+     - comp drives the sampling network with an 8 mV/ns ramp through the strobe
+   * - R12
+     - A PMOS pair on the 0.52 V output left 20 to 70 mV for its tail at 1.14 V.
+     - blocks f0_calibrated at the slow corners
+     - The StrongARM's inputs sit near 0.30 V, the reset level from the reference ladder.
+     - comp prints the tail's VDS - VDSsat at every corner; comparator_offset over 30 samples
+   * - R13
+     - The precharge returned about 0.4 pC into the vcm and vrefp taps at every bit, which stood 6 to
+       8 mV off at the next release.
+     - costs f0 margin
+     - The precharge has its own ladder, which shares no tap with vcm, the k taps or the reset level.
+     - cal prints the drift of vcm, vrefp and the k taps
+   * - R14
+     - The output load was a whole slice with no capacitor on its outputs, and it sat 46 to 84 mV off.
+     - blocks startup_common_mode
+     - The load is the input pairs and tails of a slice on NMOS diodes, with no CMFB.
+     - startup_common_mode; the node inventory
+   * - R15
+     - With the idle copies' top plates held at the reset level, nodes 1 and 2 would see the whole Cs
+       while the replica sees Cs in series during its window, and f0 would calibrate about 4.5% high.
+     - blocks f0_calibrated
+     - The idle top plates hang on the reset level through a high-resistance holder and carry two
+       dummy input devices.
+     - the node inventory (benches/nodes.sp); cal at every corner
