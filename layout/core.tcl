@@ -27,12 +27,22 @@ set caps {
     c2 {cap_cmim 27.8 rppd 2 2.4}
     cr {cap_cmim 28.8 rppd 2 2.4}
 }
+# output load: the slice's input quads and tails, nmos diodes in place of the sinks
+set load_diodes {
+    MDP  {nmos 168 0.5 21} MDN  {nmos 168 0.5 21}
+}
 set tgate {
-    M1 {nmos 10 0.13 2}    M2 {pmos 1 0.13 1}
+    M1 {nmos 4 0.13 2}     M2 {pmos 1 0.13 1}
+}
+set plate_reset {
+    M1 {nmos 0.5 0.13 1}
+}
+set idle_plate {
+    MH {nmos 0.15 0.5 1}   MD1 {pmos 36 0.5 9}    MD2 {pmos 36 0.5 9}
 }
 # sampling network: six equal mim units
 set sampler {
-    unit {cap_cmim 9}
+    unit {cap_cmim 7.5}
 }
 
 # drawing primitives, all in um on the 5 nm grid
@@ -212,19 +222,6 @@ proc dev {table name inst x y up} {
     mos $inst $type [expr {double($w)/$nf}] $l $nf $x $y $up
 }
 
-# devices of one row, left to right, with the gap before each
-proc row {table y up items} {
-    set x 0
-    set out {}
-    foreach {name inst gap} $items {
-        set x [expr {$x + $gap}]
-        set d [dev $table $name $inst $x $y $up]
-        lappend out $inst $d
-        set x [dict get $d x2]
-    }
-    return $out
-}
-
 # common-centroid quad of two devices split in halves: first and second in the
 # top row, second and first in the bottom row, the top row shifted by 2.1 um so
 # that every terminal reaches the channel below on its own vertical; both rows
@@ -270,13 +267,8 @@ proc serpentine {name w l nx x y} {
                  [expr {([lindex $last 0] + [lindex $last 1])/2.0}] $ybottom]
 }
 
-proc slice_cell {} {
-    global gm_slice cmfb chan extent verticals
-    array unset chan; array unset extent; set verticals {}
-    load slice
-    set W 62.0
-
-    # rails, substrate and well ties
+# rails, substrate ties and the main well's taps of a row cell
+proc row_frame {W} {
     paintbox metal1 0 0.2 $W 1.2
     paintbox psd 0 0.25 $W 1.15
     paintbox psc 0.3 0.45 [expr {$W-0.3}] 0.95
@@ -287,8 +279,6 @@ proc slice_cell {} {
         paintbox metal1 $x 1.2 [expr {$x+0.3}] 11.2
         paintbox metal1 $x 46.85 [expr {$x+0.3}] 62.3
     }
-    paintbox nwell 0 34.6 20.4 63.7
-    paintbox nwell 41.6 34.6 $W 63.7
     paintbox nwell 0 43.0 $W 63.7
     paintbox nsd 0.3 46.4 [expr {$W-0.3}] 46.9
     paintbox nsc 0.5 46.5 [expr {$W-0.5}] 46.8
@@ -296,11 +286,77 @@ proc slice_cell {} {
     paintbox nsd 0.3 62.35 [expr {$W-0.3}] 63.25
     paintbox nsc 0.5 62.55 [expr {$W-0.5}] 63.05
     paintbox metal1 0 62.3 $W 63.3
+}
 
-    # channels, bottom track first
+# rails doubled on metal5 so that the row's supplies hold along its length
+proc row_rails {W} {
+    paintbox metal5 0 0 $W 2.0
+    paintbox metal5 0 61.8 $W 63.8
+    foreach x {5 25 35 55} { via $x 0.7 1 5 }
+    foreach x {10 25 35 50} { via $x 62.8 1 5 }
+}
+
+# channels of a row cell, bottom track first
+proc row_channels {} {
     channel C 12.1 {fp,fn vx vdm vcmc vbn}
     channel B 26.5 {vx,vdm,xmn senp,vbc,senn vcmc xmp,fn gp,gn outp,outn vss inp inn fp vref vbpc vbnc}
     channel A 46.0 {xsp,sa,xsn tp,sb,tn sa1 sb1 sa2 sb2 vbc vbp}
+}
+
+# input quads, each in its own well tied to its common source
+proc input_quads {y} {
+    global gm_slice
+    foreach {first second a tail} {M1A M2A 22.51 sa M1B M2B 32.21 sb} {
+        set q [quad $gm_slice $first $second $a $y]
+        set b1 [dict get $q bottom1]; set b2 [dict get $q bottom2]
+        set t1 [dict get $q top1]; set t2 [dict get $q top2]
+        set fd [expr {$first eq "M1A" ? "fn" : "fp"}]
+        set sd [expr {$first eq "M1A" ? "fp" : "fn"}]
+        dbar $b1 34.35; dbar $b2 34.35
+        set ytd [expr {[dict get $t1 y1] - 0.7}]
+        dbar $t1 $ytd; dbar $t2 $ytd
+        hook $sd B [lindex [dict get $b1 d] 0] 34.35 2
+        hook inn B [gexit $b1 left 0.55] [dict get $b1 gy] 1
+        hook $fd B [lindex [dict get $b2 d] 0] 34.35 2
+        hook inp B [gexit $b2 right] [dict get $b2 gy] 1
+        hook $fd B [lindex [dict get $t1 d] 0] $ytd 2
+        hook inp B [gexit $t1 left 0.55] [dict get $t1 gy] 1
+        hook $sd B [lindex [dict get $t2 d] 0] $ytd 2
+        hook inn B [gexit $t2 right] [dict get $t2 gy] 1
+        set ysb [expr {[dict get $b1 y2] + 0.35}]
+        sbar $b1 $ysb; sbar $b2 $ysb
+        paintbox metal1 [lindex [dict get $b1 s] 0] [expr {$ysb-0.15}] [lindex [dict get $b2 s] 0] [expr {$ysb+0.15}]
+        set yst [expr {[dict get $t1 y2] + 0.35}]
+        sbar $t1 $yst; sbar $t2 $yst
+        paintbox metal1 [lindex [dict get $t1 s] 0] [expr {$yst-0.15}] [lindex [dict get $t2 s] 0] [expr {$yst+0.15}]
+        hook $tail A [expr {$a + 3.2}] $ysb 1
+        hook $tail A [expr {$a + 5.0}] $yst 1
+        set yt [expr {$yst + 0.55}]
+        paintbox nsd $a $yt [expr {$a+7.3}] [expr {$yt+0.6}]
+        paintbox nsc [expr {$a+0.1}] [expr {$yt+0.15}] [expr {$a+7.2}] [expr {$yt+0.45}]
+        paintbox metal1 $a [expr {$yt+0.1}] [expr {$a+7.3}] [expr {$yt+0.5}]
+        paintbox metal1 [expr {$a+6.0}] $yst [expr {$a+6.3}] [expr {$yt+0.1}]
+        paintbox nwell [expr {$a-0.31}] 34.6 [expr {$a+7.59}] [expr {$yt+0.9}]
+    }
+}
+
+# tail drains to their tracks
+proc tail_hooks {} {
+    hook sa A 21.0 52.35 2
+    hook sb A 29.5 52.35 2
+    hook sa A 38.65 52.35 2
+}
+
+proc slice_cell {} {
+    global gm_slice cmfb tail_x chan extent verticals
+    array unset chan; array unset extent; set verticals {}
+    load slice
+    set W 62.0
+
+    row_frame $W
+    paintbox nwell 0 34.6 20.4 63.7
+    paintbox nwell 41.6 34.6 $W 63.7
+    row_channels
 
     # sinks, sources to the bottom rail
     set MFP [dev $gm_slice MFP MFP 2.22 2.0 1]
@@ -427,39 +483,7 @@ proc slice_cell {} {
     reach B vss 43.5
     riser vbc B A 31.0
 
-    # input quads, each in its own well tied to its common source
-    foreach {first second a tail} {M1A M2A 22.51 sa M1B M2B 32.21 sb} {
-        set q [quad $gm_slice $first $second $a $y]
-        set b1 [dict get $q bottom1]; set b2 [dict get $q bottom2]
-        set t1 [dict get $q top1]; set t2 [dict get $q top2]
-        set fd [expr {$first eq "M1A" ? "fn" : "fp"}]
-        set sd [expr {$first eq "M1A" ? "fp" : "fn"}]
-        dbar $b1 34.35; dbar $b2 34.35
-        set ytd [expr {[dict get $t1 y1] - 0.7}]
-        dbar $t1 $ytd; dbar $t2 $ytd
-        hook $sd B [lindex [dict get $b1 d] 0] 34.35 2
-        hook inn B [gexit $b1 left 0.55] [dict get $b1 gy] 1
-        hook $fd B [lindex [dict get $b2 d] 0] 34.35 2
-        hook inp B [gexit $b2 right] [dict get $b2 gy] 1
-        hook $fd B [lindex [dict get $t1 d] 0] $ytd 2
-        hook inp B [gexit $t1 left 0.55] [dict get $t1 gy] 1
-        hook $sd B [lindex [dict get $t2 d] 0] $ytd 2
-        hook inn B [gexit $t2 right] [dict get $t2 gy] 1
-        set ysb [expr {[dict get $b1 y2] + 0.35}]
-        sbar $b1 $ysb; sbar $b2 $ysb
-        paintbox metal1 [lindex [dict get $b1 s] 0] [expr {$ysb-0.15}] [lindex [dict get $b2 s] 0] [expr {$ysb+0.15}]
-        set yst [expr {[dict get $t1 y2] + 0.35}]
-        sbar $t1 $yst; sbar $t2 $yst
-        paintbox metal1 [lindex [dict get $t1 s] 0] [expr {$yst-0.15}] [lindex [dict get $t2 s] 0] [expr {$yst+0.15}]
-        hook $tail A [expr {$a + 3.2}] $ysb 1
-        hook $tail A [expr {$a + 5.0}] $yst 1
-        set yt [expr {$yst + 0.55}]
-        paintbox nsd $a $yt [expr {$a+7.3}] [expr {$yt+0.6}]
-        paintbox nsc [expr {$a+0.1}] [expr {$yt+0.15}] [expr {$a+7.2}] [expr {$yt+0.45}]
-        paintbox metal1 $a [expr {$yt+0.1}] [expr {$a+7.3}] [expr {$yt+0.5}]
-        paintbox metal1 [expr {$a+6.0}] $yst [expr {$a+6.3}] [expr {$yt+0.1}]
-        paintbox nwell [expr {$a-0.31}] 34.6 [expr {$a+7.59}] [expr {$yt+0.9}]
-    }
+    input_quads $y
 
     # vbp row: every source on vdd, one gate line
     set p1 [row_devices 53.0 {
@@ -471,6 +495,7 @@ proc slice_cell {} {
         dbar $d 52.35
         sbar $d 62.45
         set p($inst) $d
+        if {$inst in {MTA1 MTA2 MTB MTA3 MTA4}} { dict set tail_x $inst [dict get $d x1] }
     }
     paintbox metal1 [lindex [dict get $p(MXTP) d] 0] 52.7 [lindex [dict get $p(MXTN) d] end] 52.86
     foreach {left right} {MTA1 MTA2 MTA3 MTA4} {
@@ -481,9 +506,7 @@ proc slice_cell {} {
     hook tp A 11.0 52.35 2
     hook sa1 A [lindex [dict get $p(cMTA1) d] 0] 52.35 2
     hook sb1 A [lindex [dict get $p(cMTB1) d] 0] 52.35 2
-    hook sa A 21.0 52.35 2
-    hook sb A 29.5 52.35 2
-    hook sa A 38.65 52.35 2
+    tail_hooks
     hook sb2 A [lindex [dict get $p(cMTB2) d] 0] 52.35 2
     hook sa2 A [lindex [dict get $p(cMTA2) d] 0] 52.35 2
     hook vbc A [lindex [dict get $p(cMTC) d] 0] 52.35 2
@@ -511,11 +534,7 @@ proc slice_cell {} {
 
     tracks {vbn vbpc vbnc vbp} 0 $W
 
-    # rails doubled on metal5 so that the row's supplies hold along its length
-    paintbox metal5 0 0 $W 2.0
-    paintbox metal5 0 61.8 $W 63.8
-    foreach x {5 25 35 55} { via $x 0.7 1 5 }
-    foreach x {10 25 35 50} { via $x 62.8 1 5 }
+    row_rails $W
 
     global slice_bias
     set slice_bias {}
@@ -524,6 +543,73 @@ proc slice_cell {} {
         pin $net metal3 0 [expr {$ty-0.15}] 0.6 [expr {$ty+0.15}]
         lappend slice_bias $net $ty
     }
+    pin vss metal1 0 0.2 1.0 1.2
+    pin vdd metal1 0 62.3 1.0 63.3
+}
+
+
+# output load: the slice's input quads and tails in their places, and an nmos
+# diode on each folding node where the slice has its sinks
+proc load_cell {} {
+    global gm_slice load_diodes tail_x slice_pins chan extent verticals
+    array unset chan; array unset extent; set verticals {}
+    load outload
+    set W 62.0
+    row_frame $W
+    row_channels
+
+    set MDP [dev $load_diodes MDP MDP 2.22 2.0 1]
+    set MDN [dev $load_diodes MDN MDN 40.44 2.0 1]
+    # the gate pad sits too close under the drain bar for a strip of its own,
+    # so pad, outer drain stripe and bar are one piece of metal2
+    foreach {d side} [list $MDP left $MDN right] {
+        sbar $d 1.05
+        dbar $d 10.65
+        set gx [gexit $d $side]
+        set gy [dict get $d gy]
+        via $gx $gy 1 2
+        set dx [lindex [dict get $d d] [expr {$side eq "left" ? 0 : "end"}]]
+        paintbox metal2 [expr {min($gx,$dx)-0.2}] [expr {$gy-0.2}] [expr {max($gx,$dx)+0.2}] 10.8
+    }
+    set xp [lindex [dict get $MDP d] 5]
+    set xn [lindex [dict get $MDN d] 7]
+    hook fp C $xp 10.65 2
+    hook fn C $xn 10.65 2
+    riser fp C B $xp
+    riser fn C B $xn
+
+    input_quads 35.0
+
+    # tails on one gate line
+    set ds {}
+    foreach inst {MTA1 MTA2 MTB MTA3 MTA4} {
+        set d [dev $gm_slice $inst $inst [dict get $tail_x $inst] 53.0 0]
+        dbar $d 52.35
+        sbar $d 62.45
+        dict set ds $inst $d
+    }
+    foreach {left right} {MTA1 MTA2 MTA3 MTA4} {
+        paintbox metal2 [dict get $ds $left x2] 52.2 [dict get $ds $right x1] 52.5
+    }
+    paintbox metal1 16.2 52.7 45.8 52.86
+    foreach gap {16.2 45.8} { hook vbp A $gap 52.78 1 }
+    tail_hooks
+
+    foreach net {inp inn} {
+        set x [dict get $slice_pins $net]
+        set ty [trackof B $net]
+        via $x $ty 3 4
+        vline $net $x 0 $ty
+        reach B $net $x
+        pin $net metal4 [expr {$x-0.15}] 0 [expr {$x+0.15}] 0.6
+    }
+
+    # bias lines pass through to the slices
+    reach C vbn 0
+    reach B vbpc 0
+    reach B vbnc 0
+    tracks {vbn vbpc vbnc vbp} 0 $W
+    row_rails $W
     pin vss metal1 0 0.2 1.0 1.2
     pin vdd metal1 0 62.3 1.0 63.3
 }
@@ -589,13 +675,19 @@ proc cap_cell {name} {
     set capinfo($name) [list [expr {$rmid + 1.3}] $yhigh [lindex $bb 3]]
 }
 
-# transmission gate; its four nets come out on metal4 at the bottom edge
-set switch_pins {b 4.0 on 4.7 a 5.4 onb 6.1}
+# switch cells: their nets come out on metal4 at the bottom edge, at these x
+set cell_pins {
+    switch {b 4.0 on 4.7 a 5.4 onb 6.1}
+    reset  {b 4.0 on 4.7 a 5.4}
+    holder {plate 1.15 level 2.09}
+}
 
-proc tgate_cell {} {
-    global tgate switch_pins chan extent verticals
+# transmission gate, or the plate reset (its nmos alone) in the same frame so
+# that it stands in a row of switches
+proc switch_cell {name table} {
+    global cell_pins chan extent verticals
     array unset chan; array unset extent; set verticals {}
-    load switch
+    load $name
     set W 7.0
 
     paintbox metal1 0 0.2 $W 1.0
@@ -607,22 +699,25 @@ proc tgate_cell {} {
     paintbox metal1 0 13.6 $W 14.4
     channel S 8.3 {on a b onb}
 
-    set n [dev $tgate M1 M1 0.6 2.0 1]
-    set p [dev $tgate M2 M2 2.0 11.5 0]
+    set n [dev $table M1 M1 0.6 2.0 1]
     sbar $n 1.65
     paintbox metal1 [lindex [dict get $n s] 0] 1.5 4.15 1.8
     dbar $n 7.65
-    sbar $p 13.05
-    paintbox metal1 0.6 12.9 [lindex [dict get $p s] 0] 13.2
-    dbar $p 10.85
-
     hook a S 0.75 7.65 2
-    hook a S 0.75 13.05 1
     hook b S 4.0 1.65 1
-    hook b S [lindex [dict get $p d] 0] 10.85 2
     hook on S [gexit $n right] [dict get $n gy] 1
-    hook onb S [gexit $p right] [dict get $p gy] 1
-    foreach {net x} $switch_pins {
+
+    if {[dict exists $table M2]} {
+        set p [dev $table M2 M2 2.0 11.5 0]
+        sbar $p 13.05
+        paintbox metal1 0.6 12.9 [lindex [dict get $p s] 0] 13.2
+        dbar $p 10.85
+        hook a S 0.75 13.05 1
+        hook b S [lindex [dict get $p d] 0] 10.85 2
+        hook onb S [gexit $p right] [dict get $p gy] 1
+    }
+
+    foreach {net x} [dict get $cell_pins $name] {
         set ty [trackof S $net]
         if {$net ne "b"} { via $x $ty 3 4 }
         vline $net $x 0 $ty
@@ -634,18 +729,86 @@ proc tgate_cell {} {
     pin vdd metal1 0 13.6 1.0 14.4
 }
 
+# idle plate holder: the off nmos below, the two dummy strongarm inputs in a
+# well of their own on level, so that the well taps tie to level and not to vdd
+proc holder_cell {} {
+    global idle_plate cell_pins chan extent verticals
+    array unset chan; array unset extent; set verticals {}
+    load holder
+    set W 22.0
+
+    paintbox metal1 0 0.2 $W 1.0
+    paintbox psd 0 0.25 $W 0.95
+    paintbox psc 0.3 0.4 [expr {$W-0.3}] 0.8
+    paintbox nwell 0 6.5 $W 14.9
+    paintbox nsd 0.3 13.6 [expr {$W-0.3}] 14.4
+    paintbox nsc 0.5 13.8 [expr {$W-0.5}] 14.2
+    paintbox metal1 0 13.6 $W 14.4
+    channel S 3.8 {plate level}
+
+    # the holder is narrower than a contact, so the generator draws a dogbone;
+    # its own gate contact would sit 0.12 um from the drain's metal1 (M1.b), so
+    # the gate is contacted here instead, 0.4 um above the channel's centre
+    lassign [dict get $idle_plate MH] type w l
+    box 1.0um 1.8um 1.0um 1.8um
+    magic::gencell sg13g2::sg13_lv_$type MH w $w l $l nf 1 m 1 guard 0 \
+        viagate 0 viasrc 0 viadrn 100 topc 0 botc 0
+    select cell MH
+    set bb [box values]
+    select clear
+    if {abs([lindex $bb 0] - 1.0) > 0.003 || abs([lindex $bb 1] - 1.8) > 0.003} {
+        error "MH placed at $bb"
+    }
+    set cx [expr {([lindex $bb 0] + [lindex $bb 2]) / 2.0}]
+    set cy [expr {([lindex $bb 1] + [lindex $bb 3]) / 2.0}]
+    set xd [expr {$cx - 0.47}]
+    set xs [expr {$cx + 0.47}]
+    paintbox poly [expr {$cx-0.25}] [expr {$cy+0.25}] [expr {$cx+0.25}] [expr {$cy+0.555}]
+    paintbox metal1 [expr {$cx-0.13}] [expr {$cy+0.325}] [expr {$xs+0.2}] [expr {$cy+0.485}]
+    paintbox pc [expr {$cx-0.08}] [expr {$cy+0.325}] [expr {$cx+0.08}] [expr {$cy+0.485}]
+    paintbox metal1 [expr {$xs-0.2}] $cy [expr {$xs+0.2}] [expr {$cy+0.485}]
+    paintbox metal1 [expr {$xd-0.35}] [expr {$cy-0.35}] [expr {$xd+0.15}] [expr {$cy+0.105}]
+    hook plate S $xd $cy 2
+    hook level S $xs $cy 1
+
+    set MD1 [dev $idle_plate MD1 MD1 3.0 8.0 0]
+    set MD2 [dev $idle_plate MD2 MD2 12.9 8.0 0]
+    foreach d [list $MD1 $MD2] {
+        dbar $d 7.2
+        sbar $d 14.0
+    }
+    set reach [expr {([dict get $MD2 x1] - [dict get $MD1 x2]) / 2.0}]
+    set gx [gexit $MD1 right $reach]
+    gexit $MD2 left $reach
+    hook plate S $gx [dict get $MD1 gy] 1
+    hook level S [lindex [dict get $MD1 d] 1] 7.2 2
+    hook level S [lindex [dict get $MD1 s] 2] 14.0 1
+    hook level S [lindex [dict get $MD2 d] 1] 7.2 2
+
+    foreach {net x} [dict get $cell_pins holder] {
+        set ty [trackof S $net]
+        via $x $ty 3 4
+        vline $net $x 0 $ty
+        reach S $net $x
+        pin $net metal4 [expr {$x-0.15}] 0 [expr {$x+0.15}] 0.6
+    }
+    tracks
+    pin vss metal1 0 0.2 1.0 1.0
+}
+
 # six mim units in two rows of three; every unit's top plate (t) and bottom
 # plate (b) come out on metal4 at the top edge, in the gaps between columns
 proc sampler_cell {} {
-    global sampler sampler_pins
+    global sampler sampler_pins sampler_height
     load sampler
     lassign [dict get $sampler unit] type side
     set plate [expr {$side + 1.2}]
     set sampler_pins {}
-    set ytopedge [expr {2*$plate + 2.5}]
-    foreach {row y0 tx bx} [list 0 0.5 11.0 -0.8 1 [expr {$plate + 2.5}] 11.8 -1.6] {
+    set ytopedge [expr {2*$plate + 2.0}]
+    set sampler_height $ytopedge
+    foreach {row y0 tx bx} [list 0 0 [expr {$plate + 0.8}] -0.8 1 [expr {$plate + 2.0}] [expr {$plate + 1.6}] -1.6] {
         for {set col 0} {$col < 3} {incr col} {
-            set x0 [expr {2.0 + 15.2*$col}]
+            set x0 [expr {1.8 + ($plate + 5.0)*$col}]
             box [um $x0] [um $y0] [um $x0] [um $y0]
             magic::gencell sg13g2::cap_cmim u${row}${col} w $side l $side
             set ym [expr {$y0 + $plate/2.0}]
@@ -803,109 +966,123 @@ proc free_shift {x drops} {
     error "no free place for a block at $x"
 }
 
-# a group of switches side by side, upside down so that their pins face the
-# buses above, rails tied to the supply buses at the group's right end
+# a group of switch cells side by side, upside down so that their pins face the
+# buses above, rails tied to the supply buses at the group's right end; the
+# holders' wells sit on level, so a group of them has no vdd rail
 proc switch_group {names switches x ytop} {
-    global switch_pins
+    global cell_pins
     set y [expr {$ytop - 14.9}]
     set x0 $x
     foreach inst $names {
+        set conn [lassign [dict get $switches $inst] cell]
         set drops {}
-        foreach {port net} [dict get $switches $inst] {
-            lappend drops $net [dict get $switch_pins $port] [expr {$ytop - 0.3}]
+        foreach {port net} $conn {
+            lappend drops $net [dict get $cell_pins $cell $port] [expr {$ytop - 0.3}]
         }
         set x [free_shift $x $drops]
-        set bb [place switch $inst $x $y v]
+        set bb [place $cell $inst $x $y v]
         foreach {net dx yp} $drops { drop $net [expr {$x + $dx}] $yp }
         set x [lindex $bb 2]
     }
+    set holders [expr {$cell eq "holder"}]
 
     # rails, ties and well run through the gaps that the shifts left
     paintbox psd $x0 [expr {$y + 13.95}] $x [expr {$y + 14.65}]
     paintbox nsd [expr {$x0 + 0.3}] [expr {$y + 0.5}] [expr {$x - 0.3}] [expr {$y + 1.3}]
-    paintbox nwell $x0 $y $x [expr {$y + 4.0}]
-    set drops [list vss 0.6 [expr {$y + 14.3}] vdd 1.5 [expr {$y + 0.9}]]
+    paintbox nwell $x0 $y $x [expr {$y + ($holders ? 8.4 : 4.0)}]
+    if {$holders} {
+        paintbox metal1 $x0 [expr {$y + 0.5}] $x [expr {$y + 1.3}]
+        set drops [list vss 0.6 [expr {$y + 14.3}]]
+    } else {
+        set drops [list vss 0.6 [expr {$y + 14.3}] vdd 1.5 [expr {$y + 0.9}]]
+    }
     set x [free_shift $x $drops]
     paintbox metal1 $x0 [expr {$y + 13.9}] [expr {$x + 1.0}] [expr {$y + 14.7}]
-    paintbox metal1 $x0 [expr {$y + 0.5}] [expr {$x + 1.9}] [expr {$y + 1.3}]
     via [expr {$x + 0.6}] [expr {$y + 14.3}] 1 4
     drop vss [expr {$x + 0.6}] [expr {$y + 14.3}]
-    via [expr {$x + 1.5}] [expr {$y + 0.9}] 1 4
-    drop vdd [expr {$x + 1.5}] [expr {$y + 0.9}]
+    if {!$holders} {
+        paintbox metal1 $x0 [expr {$y + 0.5}] [expr {$x + 1.9}] [expr {$y + 1.3}]
+        via [expr {$x + 1.5}] [expr {$y + 0.9}] 1 4
+        drop vdd [expr {$x + 1.5}] [expr {$y + 0.9}]
+    }
     return [expr {$x + 5.0}]
 }
 
 proc core_cell {} {
-    global slice_pins capinfo switch_pins sampler_pins verticals slice_bias
+    global slice_pins capinfo sampler_pins sampler_height verticals slice_bias
     load core
     set verticals {}
 
     # slice row: the output load, the filter, then gm4 interleaved with the replica
     set row {
-        load {inp outp inn outn outp load outn load senp load senn load vref vcm}
-        gm1  {inp inp  inn inn  outp outp outn outn senp s1p senn s1n vref vcm}
-        gm2  {inp outp inn outn outp outn outn outp senp s1p senn s1n vref vcm}
-        gm3a {inp n2p  inn n2n  outp outn outn outp senp s1p senn s1n vref vcm}
-        gm3b {inp n2p  inn n2n  outp outn outn outp senp s1p senn s1n vref vcm}
-        gm3c {inp n2p  inn n2n  outp outn outn outp senp s1p senn s1n vref vcm}
-        gm4a {inp outp inn outn outp n2p  outn n2n  senp s2p senn s2n vref vcm}
-        gma  {inp rinp inn rinn outp slicep outn slicen senp srp senn srn vref vcmr}
-        gm4b {inp outp inn outn outp n2p  outn n2n  senp s2p senn s2n vref vcm}
-        gmb  {inp rinp inn rinn outp slicep outn slicen senp srp senn srn vref vcmr}
-        gm4c {inp outp inn outn outp n2p  outn n2n  senp s2p senn s2n vref vcm}
-        gmc  {inp rinp inn rinn outp slicep outn slicen senp srp senn srn vref vcmr}
+        load outload {inp outp inn outn}
+        gm1  slice {inp inp  inn inn  outp outp outn outn senp s1p senn s1n vref vcm}
+        gm2  slice {inp outp inn outn outp outn outn outp senp s1p senn s1n vref vcm}
+        gm3a slice {inp n2p  inn n2n  outp outn outn outp senp s1p senn s1n vref vcm}
+        gm3b slice {inp n2p  inn n2n  outp outn outn outp senp s1p senn s1n vref vcm}
+        gm3c slice {inp n2p  inn n2n  outp outn outn outp senp s1p senn s1n vref vcm}
+        gm4a slice {inp outp inn outn outp n2p  outn n2n  senp s2p senn s2n vref vcm}
+        gma  slice {inp rinp inn rinn outp slicep outn slicen senp srp senn srn vref vcmr}
+        gm4b slice {inp outp inn outn outp n2p  outn n2n  senp s2p senn s2n vref vcm}
+        gmb  slice {inp rinp inn rinn outp slicep outn slicen senp srp senn srn vref vcmr}
+        gm4c slice {inp outp inn outn outp n2p  outn n2n  senp s2p senn s2n vref vcm}
+        gmc  slice {inp rinp inn rinn outp slicep outn slicen senp srp senn srn vref vcmr}
     }
 
-    # replica switches, the sampling network's and the idle copies'
+    # replica switches, the sampling network's and the idle copies' plate holders
     set switches {
-        si1  {a vtp    b chopp  on chopb onb chop}
-        si2  {a vtn    b chopn  on chopb onb chop}
-        si3  {a vtn    b chopp  on chop  onb chopb}
-        si4  {a vtp    b chopn  on chop  onb chopb}
-        si5  {a chopp  b rinp   on preb  onb pre}
-        si6  {a chopn  b rinn   on preb  onb pre}
-        si7  {a vcm    b rinp   on pre   onb preb}
-        si8  {a vcm    b rinn   on pre   onb preb}
-        so1  {a slicep b repp   on chopb onb chop}
-        so2  {a slicen b repn   on chopb onb chop}
-        so3  {a slicep b repn   on chop  onb chopb}
-        so4  {a slicen b repp   on chop  onb chopb}
-        sp1  {a prep   b repp   on pre   onb preb}
-        sp2  {a pren   b repn   on pre   onb preb}
-        rstp {a topp   b vrst   on pre   onb preb}
-        rstn {a topn   b vrst   on pre   onb preb}
-        bp1  {a botp   b vrefp  on pre   onb preb}
-        bp2  {a botp   b vrefn  on preb  onb pre}
-        bn1  {a botn   b vrefn  on pre   onb preb}
-        bn2  {a botn   b vrefp  on preb  onb pre}
-        i1p  {a i1tp   b vrst   on vss   onb vdd}
-        i1n  {a i1tn   b vrst   on vss   onb vdd}
-        i2p  {a i2tp   b vrst   on vss   onb vdd}
-        i2n  {a i2tn   b vrst   on vss   onb vdd}
+        si1  {switch a vtp    b chopp  on chopb   onb chop}
+        si2  {switch a vtn    b chopn  on chopb   onb chop}
+        si3  {switch a vtn    b chopp  on chop    onb chopb}
+        si4  {switch a vtp    b chopn  on chop    onb chopb}
+        si5  {switch a chopp  b rinp   on preb    onb pre}
+        si6  {switch a chopn  b rinn   on preb    onb pre}
+        si7  {switch a vcm    b rinp   on pre     onb preb}
+        si8  {switch a vcm    b rinn   on pre     onb preb}
+        so1  {switch a slicep b repp   on chopb   onb chop}
+        so2  {switch a slicen b repn   on chopb   onb chop}
+        so3  {switch a slicep b repn   on chop    onb chopb}
+        so4  {switch a slicen b repp   on chop    onb chopb}
+        sp1  {switch a prep   b repp   on pre     onb preb}
+        sp2  {switch a pren   b repn   on pre     onb preb}
+        rstp {reset  a topp   b vrst   on sample}
+        rstn {reset  a topn   b vrst   on sample}
+        bp1  {switch a botp   b vrefp  on sample  onb sampleb}
+        bp2  {switch a botp   b vrefp  on sample  onb sampleb}
+        bp3  {switch a botp   b vrefp  on sample  onb sampleb}
+        bp4  {switch a botp   b vrefn  on sampleb onb sample}
+        bn1  {switch a botn   b vrefn  on sample  onb sampleb}
+        bn2  {switch a botn   b vrefp  on sampleb onb sample}
+        bn3  {switch a botn   b vrefp  on sampleb onb sample}
+        bn4  {switch a botn   b vrefp  on sampleb onb sample}
+        i1p  {holder plate i1tp level vrst}
+        i1n  {holder plate i1tn level vrst}
+        i2p  {holder plate i2tp level vrst}
+        i2n  {holder plate i2tn level vrst}
     }
 
-    # sampling networks: each unit's top and bottom plate, top row then bottom row,
+    # sampling networks: each unit's top and bottom plate, bottom row then top row,
     # cs of two units centred on the array, cr in the middle column
     set samplers {
-        idle1 {outp i1tp  i1tp vrefp  outn i1tn   outn i1tn  i1tn vrefn  outp i1tp}
-        samp  {repp topp  topp botp   repn topn   repn topn  topn botn   repp topp}
-        idle2 {n2p i2tp   i2tp vrefp  n2n i2tn    n2n i2tn   i2tn vrefn  n2p i2tp}
+        idle1 {i1tp outp  i1tp vrefp  i1tn outn   i1tn outn  i1tn vrefn  i1tp outp}
+        samp  {topp repp  topp botp   topn repn   topn repn  topn botn   topp repp}
+        idle2 {i2tp n2p   i2tp vrefp  i2tn n2n    i2tn n2n   i2tn vrefn  i2tp n2p}
     }
 
     # each node bus lies between its own sense bus and a supply, so that node 1 and node 2
     # see no coupling to each other, which would act as a negative damping conductance
     set ylow [buses -1.6 1.0 {
-        s1p outp vss n2p s2p load,inp,i1tp,vcmr s1n outn vdd n2n s2n vcm inn,i1tn,srp topp,srn
+        s1p outp vss n2p s2p inp,i1tp,vcmr s1n outn vdd n2n s2n vcm inn,i1tn,srp topp,srn
         topn,slicep botp,slicen botn,rinp rinn repp vrefp,chopp,prep repn vrefn,chopn,pren vrst,vtp
-        pre preb i2tp,chop i2tn,chopb vtn}]
+        sample,pre sampleb,preb i2tp,chop i2tn,chopb vtn}]
 
     set bb [place edge_l edgel 0 0]
     drop vdd 2.5 0.3
     drop vss 3.3 0.3
     set x [lindex $bb 2]
     set x1 $x
-    foreach {inst conn} $row {
-        place slice $inst $x 0
+    foreach {inst cell conn} $row {
+        place $cell $inst $x 0
         foreach {port net} $conn {
             drop $net [expr {$x + [dict get $slice_pins $port]}] 0.3
         }
@@ -921,7 +1098,7 @@ proc core_cell {} {
     set cx [expr {$x1 + 70.0}]
     set blocks {
         c1 c1p outp  c1 c1n outn  switches {i1p i1n} -  sampler idle1 -
-        c2 c2p n2p  cr crp repp  sampler samp -  switches {rstp rstn bp1 bp2 bn1 bn2} -
+        c2 c2p n2p  cr crp repp  sampler samp -  switches {rstp rstn bp1 bp2 bp3 bp4 bn1 bn2 bn3 bn4} -
         cr crn repn  c2 c2n n2n  sampler idle2 -  switches {i2p i2n} -
         switches {si1 si2 si3 si4 si5 si6 si7 si8 so1 so2 so3 so4 sp1 sp2} -
     }
@@ -934,7 +1111,7 @@ proc core_cell {} {
                 lappend drops $t $xt $top $b $xb $top
             }
             set cx [free_shift $cx $drops]
-            set bb [place sampler $inst $cx [expr {$ytop - 22.9}]]
+            set bb [place sampler $inst $cx [expr {$ytop - 0.5 - $sampler_height}]]
             foreach {net dx y} $drops { drop $net [expr {$cx + $dx}] $y }
             set cx [expr {[lindex $bb 2] + 4.0}]
         } elseif {$cell eq "switches"} {
@@ -951,7 +1128,7 @@ proc core_cell {} {
 
     draw_buses {{outp outn n2p n2n}} {
         inp inn outp outn n2p n2n s1p s1n s2p s2n repp repn srp srn topp topn
-        vcm vcmr vtp vtn vrst vrefp vrefn prep pren pre preb chop chopb}
+        vcm vcmr vtp vtn vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb}
 
     # supply and bias pins on the first slice
     pin vss metal5 0 0 2.0 2.0
@@ -966,7 +1143,10 @@ slice_cell
 edge_cell edge_l left
 edge_cell edge_r right
 foreach name [dict keys $caps] { cap_cell $name }
-tgate_cell
+switch_cell switch $tgate
+switch_cell reset $plate_reset
+holder_cell
+load_cell
 sampler_cell
 core_cell
 
