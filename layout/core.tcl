@@ -23,9 +23,9 @@ set cmfb {
 }
 # integrating capacitors (side of the square) and their lead resistors
 set caps {
-    c1 {cap_cmim 25.8 rppd 2 2.4}
-    c2 {cap_cmim 27.8 rppd 2 2.4}
-    cr {cap_cmim 28.8 rppd 2 2.4}
+    c1 {cap_cmim 25.8 rppd 2 4.9}
+    c2 {cap_cmim 28.74 rppd 2 4.9}
+    cr {cap_cmim 28.73 rppd 2 4.9}
 }
 # output load: the slice's input quads and tails, nmos diodes in place of the sinks
 set load_diodes {

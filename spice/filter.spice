@@ -28,15 +28,15 @@ xcm4c vdd vss s2p s2n vcm cm4c vbp cmfb
 
 * integrating caps with lead resistors
 * the lead resistors (about 350 ohm) put a zero that cancels the slices' phase lag of about 2 deg at f0
-xr1p n1p c1p vss rppd w=2u l=2.4u b=0
+xr1p n1p c1p vss rppd w=2u l=4.9u b=0
 xc1p c1p vss cap_cmim w=25.8u l=25.8u
-xr1n n1n c1n vss rppd w=2u l=2.4u b=0
+xr1n n1n c1n vss rppd w=2u l=4.9u b=0
 xc1n c1n vss cap_cmim w=25.8u l=25.8u
 * c2 is larger than c1 by the extra slices, cmfb and load on node 1
-xr2p n2p c2p vss rppd w=2u l=2.4u b=0
-xc2p c2p vss cap_cmim w=27.8u l=27.8u
-xr2n n2n c2n vss rppd w=2u l=2.4u b=0
-xc2n c2n vss cap_cmim w=27.8u l=27.8u
+xr2p n2p c2p vss rppd w=2u l=4.9u b=0
+xc2p c2p vss cap_cmim w=28.74u l=28.74u
+xr2n n2n c2n vss rppd w=2u l=4.9u b=0
+xc2n c2n vss cap_cmim w=28.74u l=28.74u
 
 * fixed output load, the input pairs and tails of one slice on diodes
 * it has no output and no cmfb, so it can neither rail nor amplify node 1's offset

@@ -34,10 +34,10 @@ xsp1 vdd vss prep outp pre preb tgate
 xsp2 vdd vss pren outn pre preb tgate
 
 * caps matched to c2, larger by the three gm3 inputs that node 2 carries and the replica lacks
-xrp outp capp vss rppd w=2u l=2.4u b=0
-xcp capp vss cap_cmim w=28.8u l=28.8u
-xrn outn capn vss rppd w=2u l=2.4u b=0
-xcn capn vss cap_cmim w=28.8u l=28.8u
+xrp outp capp vss rppd w=2u l=4.9u b=0
+xcp capp vss cap_cmim w=28.73u l=28.73u
+xrn outn capn vss rppd w=2u l=4.9u b=0
+xcn capn vss cap_cmim w=28.73u l=28.73u
 
 * the sampling network lets go while the precharge still holds outp and outn, so the crossover
 * of its reference capacitors kicks the precharge ladder and not the step
