@@ -16,21 +16,22 @@ xdivider vrefp vrefn 0 vcm vcmr vtp vtn vrst prep pren divider
 rinp vcm inp 1k
 rinn vcm inn 1k
 
-* replica's window: precharge and plate reset off, chopper still. The replica's
-* inputs both sit on vcm, because with the k vref taps it would integrate to a
-* rail during the operating point
+* replica's window, precharge and plate reset off, chopper still
 vpre pre 0 0
 vpreb preb 0 {vdd}
 vsample sample 0 0
 vsampleb sampleb 0 {vdd}
 vchop chop 0 0
 vchopb chopb 0 {vdd}
+
+* both replica inputs sit on vcm, because on the k vref taps the replica would
+* integrate to a rail at the operating point
 xdut vdd 0 inp inn outp outn n2p n2n outp outn n2p n2n repp repn repp repn topp topn
 + vbp vbpc vbnc vbn vcm vcmr vcm vcm vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb core
 cportp outp 0 10f
 cportn outn 0 10f
 
-* comparator on the floating top plates, reset with its tail on as in the window;
+* comparator on the floating top plates, reset with its tail on as in the window.
 * 1 Gohm puts the plates at the reset level for the operating point and is
 * invisible at 15 MHz
 vstrobe strobe 0 0
@@ -38,7 +39,7 @@ xcomp vdd 0 topp topn strobe q qb comparator
 rtopp topp vrst 1g
 rtopn topn vrst 1g
 
-* node drives, magnitudes set below; the n side runs in antiphase
+* node drives, magnitudes set below, n side in antiphase
 v1p d1p 0 dc 0 ac 0
 c1p d1p outp 1
 v1n d1n 0 dc 0 ac 0 180

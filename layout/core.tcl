@@ -27,7 +27,7 @@ set caps {
     c2 {cap_cmim 28.74 rppd 2 4.9}
     cr {cap_cmim 28.73 rppd 2 4.9}
 }
-# output load: the slice's input quads and tails, nmos diodes in place of the sinks
+# output load diodes
 set load_diodes {
     MDP  {nmos 168 0.5 21} MDN  {nmos 168 0.5 21}
 }
@@ -675,7 +675,7 @@ proc cap_cell {name} {
     set capinfo($name) [list [expr {$rmid + 1.3}] $yhigh [lindex $bb 3]]
 }
 
-# switch cells: their nets come out on metal4 at the bottom edge, at these x
+# pin positions of the switch cells, on metal4 at the bottom edge
 set cell_pins {
     switch {b 4.0 on 4.7 a 5.4 onb 6.1}
     reset  {b 4.0 on 4.7 a 5.4}
@@ -746,9 +746,9 @@ proc holder_cell {} {
     paintbox metal1 0 13.6 $W 14.4
     channel S 3.8 {plate level}
 
-    # the holder is narrower than a contact, so the generator draws a dogbone;
-    # its own gate contact would sit 0.12 um from the drain's metal1 (M1.b), so
-    # the gate is contacted here instead, 0.4 um above the channel's centre
+    # the generator draws this narrow holder as a dogbone whose own gate contact
+    # would sit 0.12 um from the drain's metal1 (M1.b), so the gate is contacted
+    # here instead, 0.4 um above the channel's centre
     lassign [dict get $idle_plate MH] type w l
     box 1.0um 1.8um 1.0um 1.8um
     magic::gencell sg13g2::sg13_lv_$type MH w $w l $l nf 1 m 1 guard 0 \
@@ -967,8 +967,8 @@ proc free_shift {x drops} {
 }
 
 # a group of switch cells side by side, upside down so that their pins face the
-# buses above, rails tied to the supply buses at the group's right end; the
-# holders' wells sit on level, so a group of them has no vdd rail
+# buses above, rails tied to the supply buses at the group's right end (holders
+# have their wells on level, so a group of them gets no vdd rail)
 proc switch_group {names switches x ytop} {
     global cell_pins
     set y [expr {$ytop - 14.9}]
