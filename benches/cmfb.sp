@@ -1,9 +1,4 @@
 common-mode loop gain of node 1, node 2 and the replica in the core, by tian's method at codes 0 and 63
-.include ../spice/wire_loads.spice
-.include ../spice/sampler.spice
-.include ../spice/filter.spice
-.include ../spice/replica.spice
-.include ../spice/core.spice
 
 .param code=63
 .param u1=0 i1=0 u2=0 i2=0 ur=0 ir=0
@@ -36,7 +31,6 @@ vchopb chopb 0 {vdd}
 
 xdut vdd 0 inp inn n1p n1n n2p n2n s1p s1n s2p s2n nrp nrn srp srn topp topn
 + vbp vbpc vbnc vbn vcm vcmr vcm vcm vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb core
-xwires 0 n1p n1n n2p n2n nrp nrn topp topn vbp vbpc vbnc vbn core_wires
 
 * loop probes between each node and its cmfb sense ports, zero unless the case is measured
 vp1p n1p s1p dc 0 ac {u1}

@@ -1,9 +1,4 @@
 firgmcal start-up from a supply ramp
-.include ../spice/wire_loads.spice
-.include ../spice/sampler.spice
-.include ../spice/filter.spice
-.include ../spice/replica.spice
-.include ../spice/core.spice
 .include ../spice/firgmcal.spice
 .include ../spice/cal_logic.spice
 .model cal_logic_model d_cosim simulation="$ROOT/build/cosim/cal_logic_cosim.so" delay=150p

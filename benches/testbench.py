@@ -5,7 +5,7 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-LEVELS = ["wire_loads", "sampler", "filter", "replica", "core", "firgmcal"]
+LEVELS = ["firgmcal"]
 COSIM = ROOT / "build" / "cosim" / "cal_logic_cosim.so"
 
 CLOCK_PERIOD = 25e-9
@@ -111,15 +111,18 @@ def run(env, name, lines):
     deck = folder / f"{name}.sp"
     deck.write_text("\n".join(lines) + "\n.end\n")
     log = folder / f"{name}.log"
-    with open(log, "w") as out:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    errors = folder / f"{name}.err"
+
+    # the kit's osdi models print warnings on stderr, which would cut into result lines
+    with open(log, "w") as out, open(errors, "w") as err:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
     text = log.read_text(errors="replace")
     if done.returncode != 0:
-        raise BenchError(f"ngspice {deck.name} exited {done.returncode}, see {log}")
-    bad = [line for line in text.splitlines()
+        raise BenchError(f"ngspice {deck.name} exited {done.returncode}, see {log} and {errors}")
+    bad = [line for line in (text + "\n" + errors.read_text(errors="replace")).splitlines()
            if re.search(r"(?i)^\s*error|meas.*failed|failed!|timestep too small|singular matrix|no such|aborted", line)]
     if bad:
-        raise BenchError(f"{deck.name}: {bad[0].strip()} (see {log})")
+        raise BenchError(f"{deck.name}: {bad[0].strip()} (see {log} and {errors})")
     values = {}
     for key, value in re.findall(r"(?m)^result (\w+) (\S+)\s*$", text):
         try:

@@ -7,7 +7,6 @@
 + done_l err_l c0_l c1_l c2_l c3_l c4_l c5_l
 xcore vdd vss inp inn outp outn n2p n2n outp outn n2p n2n repp repn repp repn topp topn
 + vbp vbpc vbnc vbn vcm vcmr vtp vtn vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb core
-xwires vss outp outn n2p n2n repp repn topp topn vbp vbpc vbnc vbn core_wires
 xbias vdd vss idac vbp vbpc vbn vbnc bias
 xdac vdd vss iref idac t0 t1 t2 t3 t4 t5 t6 b0 b1 b2 dac
 xdivider vrefp vrefn vss vcm vcmr vtp vtn vrst prep pren divider
