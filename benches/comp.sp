@@ -48,7 +48,11 @@ rstrobe strobel strobein 100
 xbstrobe strobe strobein vdd 0 sg13g2_buf_2
 
 xsampler vdd 0 outp outn topp topn vrst vrefp vrefn pre preb sampler
-xdut vdd 0 topp topn strobe q qb comparator
+xdut vddcomp 0 topp topn strobe q qb comparator
+vcomp vdd vddcomp 0
+
+* the output latch starts set, so that it draws no current before its first decision
+.ic v(q)=0 v(qb)={vdd}
 
 * next stage on both outputs
 xbq ql q vdd 0 sg13g2_buf_1
@@ -66,6 +70,7 @@ let trip_cm_high_pct = 0
 let trip_ramp_pct = 0
 let trip_error_pct = 0
 let tail_headroom_mv = 0
+let supply_ua = 0
 let release_kick_pct = 0
 let cm_low_v = 0
 let cm_high_v = 0
@@ -176,7 +181,7 @@ while case <= 4
     reset
     * reset forgets the save list
     save v(outp) v(outn) v(topp) v(topn) v(strobe) v(ql)
-    + @n.xdut.xmt.nsg13_lv_pmos[vds] @n.xdut.xmt.nsg13_lv_pmos[vdss]
+    + @n.xdut.xmt.nsg13_lv_pmos[vds] @n.xdut.xmt.nsg13_lv_pmos[vdss] i(vcomp)
     tran 20p 83n 0 0.5n
     let diff = v(outp) - v(outn)
     let top = v(topp) - v(topn)
@@ -250,6 +255,13 @@ while case <= 4
           quit 1
         end
         let tail_headroom_mv = 1e3 * (abs(tail_vds) - abs(tail_vdss))
+        let supply = -1
+        meas tran supply avg i(vcomp) from=45n to=54n
+        if supply < 1e-6
+          echo error: comparator supply current not measured
+          quit 1
+        end
+        let supply_ua = 1e6 * supply
       end
     end
     if case = 2
@@ -307,6 +319,7 @@ print trip_cm_high_pct
 print trip_ramp_pct
 print trip_error_pct
 print tail_headroom_mv
+print supply_ua
 print release_kick_pct
 print cm_low_v
 print cm_high_v

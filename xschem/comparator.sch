@@ -10,10 +10,11 @@ T {tail bias, about 6 uA} -120 -540 0 0 0.2 0.2 {}
 T {tail always on, about 70 uA at tt} 160 -540 0 0 0.2 0.2 {}
 T {the tail never switches, so the input channels stay formed and the
 floating top plates see no kick when strobe rises} 160 -520 0 0 0.15 0.15 {}
-T {18 um2 each, own well on the tail} 360 -360 0 0 0.2 0.2 {}
+T {12 um2 each in a well on the tail, narrow for a short aperture} 360 -360 0 0 0.2 0.2 {}
 T {wide latch pmos keeps its share of the offset low} 360 -260 0 0 0.2 0.2 {}
 T {long weak nmos latch regenerates only after the pmos side} 360 -100 0 0 0.2 0.2 {}
-T {reset low while strobe is low} -160 -40 0 0 0.2 0.2 {}
+T {small resets hold dp and dn near 50 mV and load them little,
+so the decision comes soon after strobe rises} -160 -40 0 0 0.2 0.2 {}
 T {inverters keep the latch state off outa and outb,
 so the previous decision does not load one side} 380 260 0 0 0.15 0.15 {}
 T {nor latch holds the decision while both sides reset} 680 -80 0 0 0.2 0.2 {}
@@ -129,8 +130,8 @@ C {devices/lab_pin.sym} 20 -310 0 0 {name=l9 lab=vss}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=MT l=1u w=48u ng=12 m=1 as=10.32p ad=9.12p ps=61.16u pd=52.56u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 220 -480 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 220 -450 0 1 {name=l11 lab=vdd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 120 -330 0 0 {name=M1 l=0.5u w=36u ng=9 m=1 as=7.44p ad=7.44p ps=43.72u pd=43.72u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 300 -330 0 1 {name=M2 l=0.5u w=36u ng=9 m=1 as=7.44p ad=7.44p ps=43.72u pd=43.72u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 120 -330 0 0 {name=M1 l=0.5u w=24u ng=6 m=1 as=5.76p ad=4.56p ps=34.88u pd=26.28u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 300 -330 0 1 {name=M2 l=0.5u w=24u ng=6 m=1 as=5.76p ad=4.56p ps=34.88u pd=26.28u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 60 -330 0 0 {name=l12 lab=inp}
 C {devices/lab_pin.sym} 360 -330 0 1 {name=l13 lab=inn}
 C {sg13g2_pr/sg13_lv_pmos.sym} 120 -230 0 0 {name=M3 l=0.5u w=16u ng=4 m=1 as=4.24p ad=3.04p ps=26.12u pd=17.52u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -143,19 +144,19 @@ C {devices/lab_pin.sym} 140 -100 0 1 {name=l17 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 1 {name=M6 l=2u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 280 -70 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l19 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -250 0 0 {name=MR1 l=0.13u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -250 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -80 -250 0 0 {name=l20 lab=strobeb}
 C {devices/lab_pin.sym} -40 -220 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} -40 -250 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -250 0 1 {name=MR2 l=0.13u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -250 0 1 {name=MR2 l=0.13u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 480 -250 0 1 {name=l23 lab=strobeb}
 C {devices/lab_pin.sym} 440 -220 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 440 -250 0 0 {name=l25 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -120 0 0 {name=MR3 l=0.13u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -120 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -80 -120 0 0 {name=l26 lab=strobeb}
 C {devices/lab_pin.sym} -40 -90 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} -40 -120 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -150 0 1 {name=MR4 l=0.13u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -150 0 1 {name=MR4 l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 480 -150 0 1 {name=l29 lab=strobeb}
 C {devices/lab_pin.sym} 440 -120 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 440 -150 0 0 {name=l31 lab=vss}
