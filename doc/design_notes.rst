@@ -270,3 +270,476 @@ DAC unit
    The reference diode went from 16 to 20 units, so the unit is iref/20 (0.5 uA) and the calibrated
    codes move up by about a quarter. At the same time the current at code 63 falls by a fifth, and the
    gm deck reads 51.3 dB at code 63 at ss_hot (49.6 dB before).
+
+Comparator and sampling network
+-------------------------------
+
+Figures marked "prototype" come from hand ngspice runs of a SPICE prototype of the StrongARM and the
+sampler, at tt and on schematics, driven as in benches/comp.sp. The others come from ``signoff sim
+signoff/firgmcal.toml comp`` on the committed schematics. All are schematic figures.
+
+Latch state loading the StrongARM
+   With the NOR latch straight on the StrongARM outputs, the prototype tripped 4.7 to 6 mV off at
+   the top plates with no mismatch at all. The latch holds the previous decision, so one NOR gate's
+   input saw its output high and the other's low, which loads outa and outb unequally during
+   regeneration. Each output now drives an inverter pair, whose input state is the same on both sides
+   at every strobe, and the systematic offset fell below 0.05 mV.
+
+Input channels forming on floating gates
+   The first StrongARM switched its tail. When the strobe rose, the input devices' channel charge was
+   drawn partly from dp and dn, which fell to -0.8 V and were clamped by the reset devices, and the
+   floating top plates jumped by about 110 mV. The mismatch of the small reset devices then set the
+   offset (prototype sigma above 100 mV with only their mismatch enabled, 4.1 mV in total). The tail
+   is now a biased current source that never switches, so the input channels stay formed and the
+   reset devices only hold dp and dn low. The comparator draws about 75 uA at tt.
+
+Kick converted by unequal bottom-plate switches
+   With the crossover of Cr, the p side's bottom plate sits on vrefn through a strong switch and the
+   n side's on vrefp through a weak one (0.52 V leaves the NMOS little overdrive). Any common-mode
+   kick on the top plates while the StrongARM evaluates then becomes a differential error. With a
+   switched tail this was 4.75 mV at the top plates (1.8% of Vref, prototype). With the always-on
+   tail and one tgate per path it was 0.15% at tt and 0.42% at ss_cold (prototype). Each vrefp path
+   now has three tgates in parallel, and the static trip is -0.07 to 0.13% over the four corners
+   (comp at each corner). Ending both bottom plates on vrst with Cs = Cr removed the error entirely
+   (below 0.01%, prototype) but limits alpha to about 0.38, so it was not kept.
+
+Tgate on the top plates
+   A tgate as the top-plate reset switch injects about 10 fC into the floating plate as pre falls.
+   The kick passes through Cr to bottom plates still held through unequal switches, at the moment the
+   reference charge is captured, and the trip moved by -0.155% at tt (prototype, 0.9983 of the ideal
+   Cr/Cs ratio). The plate_reset leaf (one 0.5 um NMOS) restores the ratio to within 0.003%.
+
+Bottom plates moving before the top plates float
+   Driven by pre and preb alone, the vrefp switch (NMOS at 0.52 V) opens before the top-plate switch
+   at 0.30 V, so the bottom plate takes feedthrough while the top plate still follows it. With a tgate
+   on the top plates the trip moved by -0.70% at tt (prototype), and a copy of pre delayed by two kit
+   buffers was planned for the bottom plates. With plate_reset the delayed pair changes the static
+   trip by only 0.03 to 0.07% at the four corners (comp decks run both ways), so the sampler takes
+   pre and preb alone.
+
+Finger width in the kit model
+   A 32 um single-finger PMOS carried 2.5 times the current of a 4 um one at the same bias, against
+   8 times with eight fingers (hand run, tt). Every device in these cells keeps its fingers at 4 um
+   or less.
+
+Latch share of the offset
+   With an always-on 45 uA tail, a 2 um by 0.5 um latch on both sides gave 1.86 mV of sigma over 16
+   prototype samples, 1.6 mV of it from the latch. A long, weak NMOS pair (2 um by 2 um) lets the PMOS
+   pair regenerate first, and a wide PMOS pair (16 um by 0.5 um) lowers its own mismatch. With 36 um
+   by 0.5 um inputs the offset sigma is 1.03 mV over 30 samples at tt (``signoff sim
+   signoff/firgmcal.toml comp --corner tt --samples 30``). The same 30 seeds with the input pair's
+   mismatch switched off give 0.60 mV, which is 34% of the variance (hand runs of the comp deck,
+   first case only). A 24 um latch PMOS brings this to 0.51 mV (about 27%) but moves the ramp trip
+   at tt from -0.71 to -0.84%, and was not taken.
+
+Aperture against offset
+   The input pair integrates while the replica keeps moving, so the StrongARM decides on the step
+   0.26 to 0.46 ns after the strobe. On the 8 mV/ns ramp the trip reads -0.61 to -0.84%, of which
+   -0.54 to -0.97% is aperture once the static trip is taken off (comp at each corner). A faster
+   StrongARM (90 uA tail) read -0.48% at tt but 1.55 mV of offset sigma (prototype, 20 samples), and
+   the switched tail read -0.22% with 4 mV. The offset row was given priority at first, since the
+   aperture is the same at every bit and goes into k. The next entries bring the ramp trip within
+   0.5%.
+
+Static trip at ss_cold after the smaller switch
+   With the tgate's NMOS cut to 4 um in two fingers, the static trip read 0.085% at tt, 0.27% at
+   ss_hot, 0.53% at ss_cold and -0.01% at ff_cold (comp at each corner, 36 um inputs), so ss_cold
+   missed the 0.5% target before the ramp was even considered. With every tgate of the sampler
+   replaced by an ideal switch in a hand run of the comp deck, the static trip fell to -0.04% at tt
+   and -0.03% at ss_cold, and the ramp trip grew to -0.74% and -0.99%. The static trip is therefore
+   the StrongARM's common-mode kick, converted by the unequal bottom-plate switches. The top plates
+   rise by about 26 mV within the first 0.4 ns of evaluation and by 170 mV before the decision,
+   pulled up through the input devices' gate capacitance as the tail and dp and dn rise. A faster
+   StrongARM decides sooner but kicks faster, which raises this trip, so only changes that take
+   capacitance off the input devices or the integrating nodes help both trips.
+
+Ramp trip within 0.5%
+   Each change below was tried alone or in the combination shown, in hand runs of the comp deck with
+   the comparator netlist edited (schematic, --samples 0). The offset sigma is over the 30 fixed
+   seeds at tt, from hand runs of the static case, which gave 1.03 mV for the starting design and
+   agreed with signoff to 0.001 mV where both ran.
+
+   =======================================================  ========  ===============  ==========
+   change from 36 um inputs, 2 um and 0.5 um resets         ramp, tt  static, ss_cold  sigma (mV)
+   =======================================================  ========  ===============  ==========
+   none                                                     -0.624    0.529            1.03
+   strobe inverter doubled                                  -0.612    0.529
+   resets 1 um on dp and dn, 0.3 um on outa and outb        -0.526    0.541
+   latch pmos 8 um                                          -0.476    0.591
+   latch pmos 12 um                                         -0.538
+   latch nmos 1 um long                                     -0.563    0.541
+   tail 56 um (16% more current)                            -0.514    0.602
+   bias resistor 190 um (more current)                      -0.502
+   inputs 24 um                                             -0.568    0.419
+   inputs 28 um by 0.4 um, resets 0.5 um and 0.3 um         -0.430    0.470
+   resets 1 um and 0.3 um, inputs 24 um                     -0.482    0.431
+   same with latch nmos 1 um long                           -0.408    0.431            1.63
+   resets 0.5 um and 0.3 um, inputs 24 um, latch nmos 1 um  -0.322    0.407            1.56
+   resets 0.5 um and 0.3 um, inputs 24 um (kept)            -0.383    0.419            1.29
+   kept design with a 52 um tail                            -0.334    0.431
+   kept design with 0.15 um resets on outa and outb         -0.370    0.419
+   =======================================================  ========  ===============  ==========
+
+   Narrower inputs and smaller resets take capacitance off dp and dn, so the pair reaches the latch
+   threshold sooner, and the narrower inputs also kick the floating plates less. The 0.5 um resets
+   leave dp and dn at about 50 mV while the strobe is low, which saves a little more of the ramp. A
+   shorter latch NMOS or more tail current shortens the aperture further but costs offset or raises
+   the static trip at ss_cold. With 0.3 um resets on dp and dn the resets no longer sink the whole
+   tail current and the ss_cold run failed its strobe check, so that size was dropped. The kept
+   design reads as follows (comp at each corner, --samples 0, after the supply figure was added).
+
+   ================  ========  ========  =========  ========
+   figure            tt        ss_hot    ss_cold    ff_cold
+   ================  ========  ========  =========  ========
+   trip_static_pct   0.060     0.207     0.419      -0.025
+   trip_ramp_pct     -0.383    -0.357    -0.258     -0.346
+   trip_error_pct    0.383     0.357     0.419      0.346
+   alpha             0.477     0.497     0.494      0.454
+   supply_ua         73.9      59.6      57.3       93.3
+   ================  ========  ========  =========  ========
+
+   The offset sigma is 1.29 mV over 30 samples at tt (``signoff sim signoff/firgmcal.toml comp
+   --corner tt --samples 30 -j 2``), against 1.03 mV with the 36 um inputs. The larger alpha comes
+   from the smaller input capacitance on the top plates.
+
+Output latch metastable before the first strobe
+   The bench's operating point left the NOR latch at mid-rail (q and qb at 0.61 V at tt), where it
+   drew 18 uA until the first decision, so a supply figure taken before the first strobe read 92 uA
+   instead of 74 uA. The comp deck now starts the latch set with ``.ic`` and takes supply_ua as the
+   mean current over the 9 ns before the first strobe. The static trip at tt moved by 0.012%, one
+   step of the bisection.
+
+Tail bias recovering after a decision
+   While the strobe is high the tail node rises to vdd and couples into the bias node through the
+   tail's gate-drain capacitance. The 6 uA diode pulls the bias back with a time constant of about
+   8 ns, and the tail carries 109 uA 2 ns after the strobe falls, 82 uA after 8 ns and 68 uA after
+   40 ns (hand run of the comp deck at tt). The sequencer raises the strobe once in eight clock
+   cycles, 175 ns after the previous one falls, so every decision of the search meets the settled
+   bias that the bench strobes from.
+
+Idle copy heavier than the replica's node
+   The idle copy of the sampling network carries two dummies of the comparator's old 36 um input
+   device, and the replica's node no longer sees the same load. Seen from the node at 15 MHz
+   through Cs, with the strobe low and the top plate held near 0.3 V through 1 Gohm, the replica's
+   side reads 84.0 fF with the 36 um comparator and 78.1 fF with the 24 um one, while the idle copy
+   reads 95.6 fF (hand AC runs of the cells at tt). Two 16 um dummies (four fingers) would read
+   78.4 fF at tt, 83.8 fF at ss_cold and 72.7 fF at ff_cold, against 78.1, 83.2 and 73.4 fF for the
+   replica's side. Until the idle copy follows, the filter's nodes carry about 17 fF a side more than
+   the replica's.
+
+Gate leakage against the idle holder
+   A dummy input device with source, drain and well on vdd leaks 75 pA to 1.2 nA through its gate
+   (tt to ff_cold), and the off holder pulled the idle top plate only to 0.9 to 1.1 V. The dummies now
+   sit at the plate's own level with no current. Two copies of the input device give 95.6 fF of series
+   load at 15 MHz against 97.0 fF for the replica's node during its window at tt, a ratio of 0.973 to
+   1.004 over the four corners and ff at 85 C (hand AC run of the cells, top plates held near 0.3 V
+   through 1 Gohm for the operating point).
+
+Bench traps
+   ``reset`` forgets the save list, so device quantities such as the tail's vdss were missing from
+   every run after the first. The save command is repeated before each transient. The kit's MIM
+   model puts 55 mohm in series with each capacitor, and against those branches the default 1 pA
+   current tolerance stalled the time step near the crossover (node outp or crossb) in 1 to 3 of 30
+   samples and once at ff_cold. abstol is 100 pA in the comp deck, which moved the offset of a
+   failing sample by 0.1 uV against a run with a 0.1 ns step limit. A shunt of 1 Tohm on every node
+   and a plain capacitor for the replica node each cured some samples but not all.
+
+Crossover kick on the replica node (open)
+   When the bottom plates cross over, the replica's node moves by the series charge of Cr and Cs.
+   With a 1.5 pF node the differential step is -4.1 to -5.7% of Vref (release_kick_pct at each
+   corner). The network measures the node's whole step, so the trip holds, but the replica must
+   integrate that much more than Vref and f0 calibrates about 5% high unless k absorbs it. Crossing
+   over while the replica's outputs are still held by the precharge, at least a few precharge time
+   constants before the replica's release, would put this charge into the precharge ladder instead.
+
+Start-up and layout rule scripts
+--------------------------------
+
+Each entry gives a failure met, its cause and its fix, with the run that showed it. All simulations
+are on schematics. The hand runs named "held" are the startup deck with rst_n kept low, so that the
+code stays at 32 and only the supply ramp (settled at 200 ns) moves the circuit. Figures in the first
+two entries are from the core after the charge-domain comparator was merged, unless they say
+otherwise.
+
+Slow vbpc after a supply ramp
+   A hand rerun of the startup deck at tt with the bias lines saved showed vbpc still falling at
+   1.75 mV/ns from 0.92 V at 300 ns to 0.57 V at 500 ns (first core). During the ramp the MPD diode
+   holds vbpc within a threshold of vdd while its pull-down, the one-unit MQT current, is still
+   starved, so vbpc then slews down the PMOS cascode gates of every slice (about 3 pF) at that one
+   unit. MPNC stays off meanwhile, so vbn and every sink wait behind it. In the held runs the filter
+   nodes settled within 2 mV only 874 to 883 ns after the start of the ramp at tt and 947 to 952 ns at
+   ss_cold.
+
+   The bias cell now has a start-up path of four devices. MUP (an eighth of a unit on vbp) pulls a
+   sense node st high and MUN (a quarter of a sink unit on vbn) pulls it low once vbn is within about
+   25 mV of its value. While st is high, MUS connects vbpc to the vbn line and the follower MUV
+   charges the vbn line from vdd. MUS ends on vbn rather than on vss because a first version to vss
+   dragged vbpc to 7 mV at ss_cold, and the long MPD diode then took about 230 ns to bring it back.
+   With the path and the wider vbn branch below, the held runs settle within 2 mV after 571 to
+   582 ns at tt and 598 to 612 ns at ss_cold. In steady state st sits at 59 to 67 mV, so MUS and MUV
+   are off, and the path costs the MUP current of about 0.5 uA at code 32. The operating points of
+   vbp, vbn and vbpc are unchanged to 0.01 mV at every corner (hand operating point of the bias
+   cell).
+
+Sink line behind a code step
+   With start-up fixed, the startup bench on the first core (``signoff sim signoff/firgmcal.toml
+   startup --corner CORNER``) still read 19.6 mV at tt, 24.2 mV at ss_cold and 39.2 mV at ss_hot, at
+   strobes long after the bias had settled. A hand deck that steps the code of the whole core with
+   pre held high showed the cause. A step from 32 to 16 moved the common mode of node 1 by -129 mV at
+   tt, and it was still 29 mV off 150 ns after the step, which is when the strobe comes. The tails and
+   top sources follow vbp within tens of nanoseconds, but vbn drives the sink gates of every slice
+   from a two-unit diode and lags by about 100 ns, and the degenerated CMFB sense has too little
+   transconductance to absorb the current difference. The vbn branch (MPN, MPNC, MBC, MB) is now
+   four times as wide at the same current density, so its voltages stay as they were. On the merged
+   core the same step leaves node 1 and node 2 at -20.8 and -31.2 mV after 150 ns with a twofold
+   branch and at 2.3 and -2.1 mV with the fourfold one, and the startup bench read 30.1 mV at tt with
+   the twofold branch. The bias cell draws 85.3 uA instead of 59.7 uA at tt and code 32 (hand
+   operating point), about 31 uW at 1.2 V with the start-up path. A twofold vbpc branch changed the
+   step by under 4 mV and was not taken. The cal bench at tt (``signoff sim signoff/firgmcal.toml cal
+   --corner tt --samples 0``) reads the same code (38), f0 (17.375 MHz) and Q (3.283) with and without
+   the new bias and load, and power_mw is 1.061 against 1.081 mW, because the new load has no folded
+   branches and no CMFB.
+
+Output load on diodes
+   The idle output load slice, whose outputs were shorted, sat 46 to 84 mV from vcm at every corner in
+   the first whole run. The load is now the new leaf xschem/load.sch, the two input pairs and tails of a
+   slice whose drains go into NMOS diodes, with no CMFB. A 56 um diode sat at 0.22 V at tt, and the
+   168 um diodes (21 fingers of 8 um) sit at 0.19 V at tt, 0.26 V at ss_cold and 0.17 V at ff_cold at
+   code 32 (0.14 to 0.27 V over codes 0 to 63), against a folding node of 0.16 to 0.18 V. The common
+   sources of the pairs stay within 1.2 mV of a working slice's at codes 0, 32 and 63 at every corner
+   (hand operating point of a slice and the load side by side, first core), so the load presents a
+   slice's input capacitance. A plain diode cannot sit at 0.17 V at ss_cold without several times the
+   width.
+
+Reset release
+   rst_n is released 0.5 us after vdd has settled. The held runs settle within 2 mV about 0.4 us after
+   the end of the ramp at tt and ss_cold, and the first strobe comes a further 263 ns after the
+   release. The startup bench uses exactly this delay.
+
+Two wide lines side by side missed
+   The first wide-spacing script used KLayout's two-input separation check between all lines and the
+   wide ones with shielding on, in the form the kit's deck uses for these rules. Two Metal2 lines
+   0.5 um wide and 0.23 um apart over a 2 um run passed (pytest tests/test_rules.py,
+   test_two_wide_lines_both_wide), because each wide line is in both inputs and shields itself.
+   Shielding is now off, and both orders of wide and narrow line are in the tests.
+
+Square corners in the LU.b distance
+   Growing the ties by 20 um with KLayout's default sizing gives square corners, so an N+ corner
+   20.1 um away diagonally (14.2 um in x and y) passed. The ties are grown by a 720-gon disk, and the
+   diagonal case is a test (a hand run with box sizing put in its place returned no violation).
+
+Drawn core
+----------
+
+Failures met while drawing the core in Magic Tcl (layout/core.tcl), each with its cause and fix.
+Magic's DRC count comes from the script's own ``drc check`` of each cell. Kit DRC and LVS results
+come from ``signoff run CONFIG --only drc,lvs`` on development configurations of single cells.
+
+Instance moved to the wrong place
+   ``move by -0.31um -0.37um`` moved a generated pmos in y only, and the slice's first LVS showed
+   its drain stripe 0.31 um off the drain bar. Magic reads a negative x in that form as 0. Every
+   device is now placed by setting the box at its computed lower left corner before
+   ``magic::gencell``, and the script stops when the instance lands elsewhere.
+
+Gate pad beside a drain stripe
+   A gate contact carried 0.45 um out of a single-finger device puts its via pad 0.6 um from the
+   drain stripe's pad, which leaves 0.2 um of metal2 (M2.b, Magic DRC on the slice). The quads'
+   left gate exits reach 0.55 um, and every other single-finger device leaves its gate on the
+   side of its source.
+
+Notches between pads of one net
+   Two hooks of outn 0.59 um apart, one from the nmos cascode and one from the pmos cascode, left
+   0.19 um notches in metal3 and metal4 where both pads met the track (M3.b, M4.b). The script's
+   own check of metal4 verticals now refuses two verticals closer than 0.605 um unless they are on
+   one line, whatever their nets.
+
+Hook beside the drain stripe it crosses
+   Source hooks of up=0 devices and drain-bar hooks placed off the stripes came within 0.18 um of
+   a drain stripe's end (M2.b) and opened a notch on a source stripe (M1.b). Hooks now sit on a
+   stripe or midway between two.
+
+Drain bar ending short of its neighbour
+   The metal2 bar meant to join the drains of MFP and MGP was drawn from MFP's right edge, but
+   MFP's last stripe is a source, so MGP's drain was left open. LVS of the slice named the net
+   (one nmos drain alone). The bar now starts at MFP's last drain.
+
+Gate on the wrong bias line
+   MCN's gate was hooked to vbnc. LVS of the slice listed vbpc one pmos gate short and vbnc one
+   over. Fixed in the hook list.
+
+Booster sources not joined
+   The metal1 joining MXBP's and MXAP's sources ran between the device edges, while MXAP's source
+   stripe is at its right edge, so xsp had two pieces (LVS of the slice). The joint now spans both
+   source stripes, and likewise for xsn.
+
+EXTBlock between resistor segments
+   Each rppd segment's EXTBlock grown by 0.18 um left 0.12 um to the next segment's (EXT.b 0.31 um,
+   kit DRC of the slice). layout/extblock.py merges blocks closer than 0.31 um. R2's serpentine was
+   moved 0.4 um up for the same reason against R1's.
+
+Resistor heads under minimum area
+   The rppd generator's metal2 pads at the joined heads of a serpentine are 0.133 um2 (M2.d, Magic
+   DRC). The metal1 joints between heads are now doubled on metal2.
+
+Well tie at the cell edge
+   The n+ well ties ran to the slice's edge, where the well encloses them by nothing (NW.e, Magic
+   DRC). The ties stop 0.3 um short of each edge, and the wells abut.
+
+Via4 beside the capacitor's bottom plate
+   A via stack from a substrate tie to the bottom plate under the plate's corner is refused by
+   Magic's rule MIM.i, though the kit deck passes it. The tie now sits on a metal5 tab outside the
+   plate.
+
+Resistors lost in the second GDS file
+   The first build wrote each leaf cell and then the core from one Magic session. LVS of the core
+   then found no rppd at all, and the extracted core simulated at 28.8 MHz with a Q of 0.8
+   (``signoff sim`` of the response deck on a development configuration), because every rppd cell
+   written a second time had lost its pSD. The build now writes core.gds alone.
+
+Wiring on the integrating nodes
+   The first bus channel ran every bus over the whole row at a 0.8 um pitch, with n1p beside n1n.
+   Extraction gave n1p 289 fF of wiring, 71 fF of it to n1n, which a differential signal sees
+   twice, and the response deck read f0 16.4 MHz against 20.0 MHz on the schematic. Each bus now
+   spans only its own drops, node 1 and node 2 share one span, and no node bus runs beside its
+   own complement. n1p then read 237 fF, most of it inside the slices.
+
+Slice supplies and pins short at the switch row
+   The first switch row ended its rails at a group's last cell, and one vss drop met gm4c's s2p drop
+   0.2 um away: LVS of the core named vss and s2p shorted, and the kit deck found M4.b there. Every
+   drop of the core now goes through the script's metal4 check, and a block below the buses is
+   moved right, 0.2 um at a time, until all of its drops are clear of the slices' drops. The rails of
+   a switch group are drawn after that move, so they reach the tie at its end.
+
+Singular matrix on the extracted core
+   The response deck on the extracted core spent 2 minutes on each operating point (``signoff sim
+   signoff/firgmcal_core.toml response --corner tt``, 6.5 minutes for the first version of the deck).
+   The inner nodes of each cmfb resistor's chain of rppd segments touch nothing but the resistor
+   model, so the first matrix is singular and ngspice falls back to a transient operating point
+   through 6800 fF of coupling capacitors. The schematic core also fails gmin and source stepping,
+   in 19 s. The deck now sets ``rshunt=1e12`` and runs a single sweep, 46 s at tt.
+
+Gain at the peak raised by the wiring
+   On the extracted core the response deck reads 1.40 dB at tt and 1.80 dB at ff_cold, against
+   0.87 dB and 1.30 dB on the schematic (code 32). A development deck, not kept in the repository,
+   drove each node alone through 1 F at 15 MHz with the others held (tt, code 32, pre low, chopper
+   still): 1815 fF per side on node 1, 1720 fF on node 2 and 2087 fF on the replica's capacitors
+   extracted, against 1471, 1489 and 1866 fF on the schematic. Each folding node carries about
+   32 fF of wiring (extracted slice). The lead resistors were sized for the schematic's node and
+   folding-node capacitance.
+
+Coupling between node 1 and node 2
+   The first bus order put s1p beside n2p and s2p beside outp, so about 28 fF per side joined node 1
+   to node 2 in phase, which acts as a negative damping conductance. Each node bus now lies between
+   its own sense bus and a supply bus. The response deck at ff_cold moved only from 1.80 to 1.79 dB,
+   so this coupling was not the cause of the rise.
+
+Folding-node wiring and the peak gain
+   Adding 32 fF from each slice's fp and fn to vss in a copy of the schematic core raised the gain
+   at the peak at ff_cold from 1.30 to 1.67 dB (``signoff sim`` of the response deck with
+   --schematic), while 340 fF and 220 fF more on node 1 and node 2 lowered it to 1.19 dB. The
+   extracted slice has 30 fF of wiring on fp and 32 fF on fn, a third of it to vss and the rest to
+   vbn, vcmc and the neighbouring tracks in channel B. With the six lead resistors of the extracted
+   netlist lengthened by hand from 2.4 to 3.6 um, ngspice gave 1.23 dB at ff_cold and 0.82 dB at tt.
+
+Holder narrower than a contact
+   The idle plate holder (a 0.15 um NMOS) is drawn by the kit's generator as a dogbone, whose gate
+   contact metal lies 0.12 um from the drain contact's metal1 (M1.b) and whose drain metal1 is
+   0.063 um2 (M1.d). The kit deck found four of each in the first core with the holders (``signoff
+   run signoff/firgmcal_core.toml --only drc,lvs``). The holder is now generated without gate
+   contacts, the script contacts the gate 0.4 um above the channel centre, and the drain metal1 is
+   grown away from the gate.
+
+Sampling network drops beside their pins
+   The sampling network cell's bounding box started at (0.2, 0.5) um, while the core places a cell
+   by its bounding box and drops to the pins at their cell coordinates. Each drop met its pin with
+   only 0.1 um of overlap, which LVS and the kit deck passed. The cell is now drawn from its own
+   origin.
+
+Replica against a rail in the node inventory
+   With pre low the replica's inputs sit on the k Vref taps, so at the operating point it has
+   integrated 85 mV to a rail, 1.04 V differential (nodes deck with the taps, schematic, tt). The
+   first inventory took the replica's 2087 fF in that state. benches/nodes.sp now puts both replica
+   inputs on vcm, which is where the window starts, and voids the run when the replica sits more
+   than 50 mV off its centre.
+
+Floating top plates at the operating point
+   The top plates float during the window, so the operating point put them at 0.70 V, where the
+   comparator's input devices conduct far less than at the reset level. The nodes deck now ties each
+   plate to vrst through 1 Gohm, which is 10^4 times the plate's impedance at 15 MHz. The replica's
+   node moved from 1800.0 to 1801.5 fF (tt, extracted).
+
+Slow operating point of the extracted core
+   The nodes deck took 137 s at tt for its four operating points, because the first Newton
+   iteration from zero fails on the extracted core and both gmin methods fail before source stepping
+   converges. With ``.option noopiter`` dynamic gmin stepping converges alone, in 8.4 s against 44 s
+   (hand runs of the deck at tt). The response deck does not gain from it (48.6 s against 40.1 s,
+   its gmin stepping still fails), so it keeps the default.
+
+Two extracted runs of one configuration at once
+   Two ``signoff sim`` runs of firgmcal_core on the extraction, started together with different
+   --out folders, share the extraction, and one of them failed with "the port sample has no label
+   on a drawn shape of the top cell" while the GDS was sound. Extracted runs are now started at
+   least 20 s apart.
+
+Node capacitance and the integrating capacitor sizes
+   The nodes deck drives each node alone at 15 MHz through 1 F, with the others held, at code 32 in
+   the replica's window, and prints the capacitance per side in differential drive. Node 1 includes
+   the 10 fF port load of the response deck. In the table the MIM share is the integrating
+   capacitor with its lead resistor (the kit's models alone, hand run at each corner), devices are
+   the rest of the schematic total, and wiring is the extracted total less the schematic one.
+   Before the change C2 was 27.8 um, the replica's capacitors 28.8 um and every lead resistor 2.4 um
+   (``signoff sim signoff/firgmcal_core.toml nodes --corner C`` on the extraction and with
+   --schematic).
+
+   =======  ======================  ======================  ======================
+   corner   node 1 fF               node 2 fF               replica fF
+            total (MIM, dev, wire)  total (MIM, dev, wire)  total (MIM, dev, wire)
+   =======  ======================  ======================  ======================
+   tt       1795 (1002, 489, 304)   1716 (1163, 336, 216)   1802 (1248, 295, 259)
+   ss_hot   1917 (1102, 507, 308)   1849 (1278, 351, 220)   1943 (1371, 308, 264)
+   ss_cold  1897 (1102, 493, 303)   1835 (1278, 340, 217)   1932 (1371, 301, 261)
+   ff_cold  1681 (903, 482, 296)    1589 (1048, 330, 212)   1666 (1124, 286, 256)
+   =======  ======================  ======================  ======================
+
+   The replica's node was 5% heavier than node 2 at every corner, and node 2 3.3 to 5.5% lighter
+   than node 1. C1 stays the smallest legal 1.0 pF MIM (25.8 um), since node 1 was not the
+   heaviest. C2 is now 28.74 um and the replica's capacitors 28.73 um, and every lead resistor is
+   4.9 um. The same runs after the change:
+
+   =======  ======================  ======================  ======================
+   corner   node 1 fF               node 2 fF               replica fF
+            total (MIM, dev, wire)  total (MIM, dev, wire)  total (MIM, dev, wire)
+   =======  ======================  ======================  ======================
+   tt       1793 (1000, 489, 304)   1790 (1237, 336, 217)   1790 (1237, 295, 259)
+   ss_hot   1912 (1098, 507, 308)   1928 (1357, 351, 220)   1927 (1356, 308, 264)
+   ss_cold  1893 (1097, 493, 303)   1914 (1357, 340, 217)   1917 (1356, 301, 260)
+   ff_cold  1680 (902, 482, 296)    1659 (1116, 330, 212)   1658 (1116, 286, 256)
+   =======  ======================  ======================  ======================
+
+   The replica now stays within 0.2% of node 2 at every corner. Node 2 against node 1 moves from
+   -1.3% at ff_cold to +1.1% at ss_cold, because the MIM share moves with the capacitor corner and
+   the rest does not. The wiring is 15 to 22 times the estimated wire loads that the models
+   configuration adds to the schematic core (17, 10 and 14 fF).
+
+Lead resistors for the extracted core
+   With the new capacitors and the 2.4 um lead resistors the extracted core peaked at 1.24 dB at tt
+   and 1.61 dB at ff_cold, and with 4.8 um at 0.13 and 0.54 dB (response deck on the extracted
+   netlists with the sizes edited by hand). The gain falls about 0.46 dB per um of lead resistor at
+   both corners, and the spread over the corners stays about 1 dB, so 4.9 um centres it. The
+   response deck after the change (``signoff sim signoff/firgmcal_core.toml response --corner C``,
+   extracted, and with --schematic):
+
+   ===================  =====  ======  =======  =======
+   code 32              tt     ss_hot  ss_cold  ff_cold
+   ===================  =====  ======  =======  =======
+   gain_db, extracted   0.09   -0.02   -0.53    0.50
+   f0_mhz, extracted    14.05  11.55   13.26    16.51
+   q, extracted         2.99   2.96    2.80     3.15
+   gain_db, schematic   -0.64  -0.73   -1.25    -0.22
+   f0_mhz, schematic    16.13  13.11   15.05    19.17
+   q, schematic         2.69   2.65    2.51     2.84
+   ===================  =====  ======  =======  =======
+
+   The schematic core has none of the wiring, so the longer lead resistors overcompensate it. The
+   models configuration still simulates the schematic core with the estimated wire loads, and will
+   read a lower gain and Q until the core gets its layout key there.

@@ -38,7 +38,7 @@ set plate_reset {
     M1 {nmos 0.5 0.13 1}
 }
 set idle_plate {
-    MH {nmos 0.15 0.5 1}   MD1 {pmos 36 0.5 9}    MD2 {pmos 36 0.5 9}
+    MH {nmos 0.15 0.5 1}   MD1 {pmos 16 0.5 4}    MD2 {pmos 16 0.5 4}
 }
 # sampling network: six equal mim units
 set sampler {
@@ -782,7 +782,7 @@ proc holder_cell {} {
     gexit $MD2 left $reach
     hook plate S $gx [dict get $MD1 gy] 1
     hook level S [lindex [dict get $MD1 d] 1] 7.2 2
-    hook level S [lindex [dict get $MD1 s] 2] 14.0 1
+    hook level S [lindex [dict get $MD1 s] 1] 14.0 1
     hook level S [lindex [dict get $MD2 d] 1] 7.2 2
 
     foreach {net x} [dict get $cell_pins holder] {
