@@ -24,12 +24,13 @@ def calibration_deck(env):
         *tb.supplies(vdd),
         *tb.input_sources(),
         *tb.logic_sources(vdd),
+        *tb.TRANSIENT,
         ".control",
         "set num_threads=1",
         "save v(done) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(iref)"
         " v(xdut.pre) v(xdut.repp) v(xdut.repn) v(xdut.strobe) i(vsup)"
         " v(xdut.vcm) v(vrefp) v(xdut.vtp) v(xdut.vtn)",
-        f"tran 0.1n {STOP} 0 0.2n",
+        f"tran 0.1n {STOP} 0 {tb.MAX_STEP}",
         "meas tran iref_v find v(iref) at=0",
         f"meas tran t_done when v(done)={half} rise=1",
         "let repd = v(xdut.repp) - v(xdut.repn)",

@@ -34,11 +34,14 @@ rclk clks clk 100
 vrst rsts 0 pwl(0 0 700n 0 700.5n {vdd})
 rrst rsts rst_n 100
 
+* klu takes a third off this transient on the extracted core
+.option klu
+
 .control
 set num_threads=1
 save v(done) v(xdut.strobe) v(xdut.vcm) v(xdut.vcmr) v(outp) v(outn)
 + v(xdut.n2p) v(xdut.n2n) v(xdut.repp) v(xdut.repn)
-tran 0.1n 2.2u 0 0.2n
+tran 0.1n 2.2u 0 0.5n
 
 let node1 = (v(outp) + v(outn)) / 2 - v(xdut.vcm)
 let node2 = (v(xdut.n2p) + v(xdut.n2n)) / 2 - v(xdut.vcm)

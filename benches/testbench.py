@@ -82,6 +82,12 @@ def code_sources(vdd, code):
     return lines
 
 
+# klu takes a third off the transients on the extracted core; the default solver stays
+# for .noise, which klu breaks
+TRANSIENT = [".option klu"]
+MAX_STEP = "0.5n"
+
+
 def logic_sources(vdd):
     # clock edges of 0.5 ns through 100 ohm, reset released between two rising edges
     return [
