@@ -102,7 +102,7 @@ foreach code 63 0
     alterparam ir = 0
     alterparam $uname = 1
     reset
-    ac dec 20 1k 10g
+    ac dec 20 10 10g
     let vx = v($node)
     let ix = i($probe)
     set first = $curplot
@@ -111,7 +111,7 @@ foreach code 63 0
     alterparam $uname = 0
     alterparam $iname = 1
     reset
-    ac dec 20 1k 10g
+    ac dec 20 10 10g
     let t = -1/(1 - 1/(2*({$first}.ix*v($node) - {$first}.vx*i($probe)) + {$first}.vx + i($probe)))
     let tmag = mag(t)
     let tph = 180/pi*cph(t)

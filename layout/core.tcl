@@ -25,7 +25,7 @@ set cmfb {
 set caps {
     c1 {cap_cmim 25.8 rppd 2 4.9}
     c2 {cap_cmim 28.74 rppd 2 4.9}
-    cr {cap_cmim 28.73 rppd 2 4.9}
+    cr {cap_cmim 28.63 rppd 2 4.9}
 }
 # output load diodes
 set load_diodes {

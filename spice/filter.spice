@@ -27,12 +27,13 @@ xgm4c vdd vss n1p n1n n2p n2n vbp vbpc vbnc vbn cm4c gm_slice
 xcm4c vdd vss s2p s2n vcm cm4c vbp cmfb
 
 * integrating caps with lead resistors
-* the lead resistors (about 350 ohm) put a zero that cancels the slices' phase lag of about 2 deg at f0
+* the lead resistors (about 670 ohm) put a zero that cancels the slices' phase lag at f0,
+* sized on the extracted core, whose folding nodes carry their own wiring
 xr1p n1p c1p vss rppd w=2u l=4.9u b=0
 xc1p c1p vss cap_cmim w=25.8u l=25.8u
 xr1n n1n c1n vss rppd w=2u l=4.9u b=0
 xc1n c1n vss cap_cmim w=25.8u l=25.8u
-* c2 is larger than c1 by the extra slices, cmfb and load on node 1
+* c2 is larger than c1 by what node 1 carries beyond node 2, from the extracted node totals
 xr2p n2p c2p vss rppd w=2u l=4.9u b=0
 xc2p c2p vss cap_cmim w=28.74u l=28.74u
 xr2n n2n c2n vss rppd w=2u l=4.9u b=0

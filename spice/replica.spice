@@ -33,11 +33,11 @@ xso4 vdd vss slicen outp chop chopb tgate
 xsp1 vdd vss prep outp pre preb tgate
 xsp2 vdd vss pren outn pre preb tgate
 
-* caps matched to c2, larger by the three gm3 inputs that node 2 carries and the replica lacks
+* caps set from the extracted node totals, so that this node equals node 2 (benches/nodes.sp)
 xrp outp capp vss rppd w=2u l=4.9u b=0
-xcp capp vss cap_cmim w=28.73u l=28.73u
+xcp capp vss cap_cmim w=28.63u l=28.63u
 xrn outn capn vss rppd w=2u l=4.9u b=0
-xcn capn vss cap_cmim w=28.73u l=28.73u
+xcn capn vss cap_cmim w=28.63u l=28.63u
 
 * the sampling network lets go while the precharge still holds outp and outn, so the crossover
 * of its reference capacitors kicks the precharge ladder and not the step
