@@ -90,11 +90,11 @@ comp-mismatch: all
 	signoff sim $(CONFIG) comp --corner tt --samples 300
 
 cal-mismatch: all
-	signoff sim $(CONFIG) cal --corner tt --samples 30
+	signoff sim $(CONFIG) cal --corner tt --samples 30 -j 8
 
 # each block's shortest bench and cal at the crossings of the ranges, recorded in doc/design_notes.rst
 crossings: all
-	signoff run crossings/firgmcal_crossings.toml -j 2
+	signoff run crossings/firgmcal_crossings.toml -j 4
 
 clean:
 	rm -rf build

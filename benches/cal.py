@@ -2,7 +2,10 @@ import measure
 import testbench as tb
 
 RESET_CODE = 32
-STOP = 1.55e-6
+STOP = tb.RELEASE + 1.45e-6
+# points of the replica's ramp about the mid-window chop edge: two before it, one after the
+# output chopper and the slices have settled
+CHOP_POINTS = {"far": -18e-9, "near": -3e-9, "after": 5e-9}
 
 
 def response(env, code):
@@ -21,7 +24,7 @@ def calibration_deck(env):
     lines = [
         "firgmcal calibration transient",
         *tb.includes(env, logic=True),
-        *tb.supplies(vdd),
+        *tb.supplies(vdd, ramp=True),
         *tb.input_sources(),
         *tb.logic_sources(vdd),
         *tb.TRANSIENT,
@@ -29,9 +32,9 @@ def calibration_deck(env):
         "set num_threads=1",
         "save v(done) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(iref)"
         " v(xdut.pre) v(xdut.repp) v(xdut.repn) v(xdut.strobe) i(vsup)"
-        " v(xdut.vcm) v(vrefp) v(xdut.vtp) v(xdut.vtn)",
+        " v(xdut.vcm) v(vrefp) v(xdut.vtp) v(xdut.vtn) v(xdut.chop)",
         f"tran 0.1n {STOP} 0 {tb.MAX_STEP}",
-        "meas tran iref_v find v(iref) at=0",
+        f"meas tran iref_v find v(iref) at={tb.IREF_AT}",
         f"meas tran t_done when v(done)={half} rise=1",
         "let repd = v(xdut.repp) - v(xdut.repn)",
         *[f"let {name} = {expression}" for name, expression in probes.items()],
@@ -43,7 +46,13 @@ def calibration_deck(env):
             f"meas tran t_release{bit} when v(xdut.pre)={half} fall={bit}",
             f"meas tran t_strobe{bit} when v(xdut.strobe)={half} rise={bit}",
             f"meas tran start{bit}_v find repd at=$&t_release{bit}",
+            f"meas tran t_chop{bit} when v(xdut.chop)={half} rise={bit}",
         ]
+        for point, offset in CHOP_POINTS.items():
+            lines += [
+                f"let t_{point}{bit} = t_chop{bit} + {offset}",
+                f"meas tran chop_{point}{bit} find repd at=$&t_{point}{bit}",
+            ]
         for name in probes:
             lines += [
                 f"meas tran {name}_release{bit} find {name} at=$&t_release{bit}",
@@ -61,6 +70,8 @@ def calibration_deck(env):
     results = ["iref_v", "t_done", "supply_a", "rep_cm", "rep_cmn", "err_v"]
     results += [f"code{i}_v" for i in range(6)]
     results += [f"start{bit}_v" for bit in bits]
+    results += [f"t_chop{bit}" for bit in bits]
+    results += [f"chop_{point}{bit}" for point in CHOP_POINTS for bit in bits]
     results += [f"t_{event}{bit}" for event in ("release", "strobe") for bit in bits]
     results += [f"{name}_{event}{bit}" for name in probes for event in ("release", "strobe") for bit in bits]
     lines += [f"echo result {name} $&{name}" for name in results]
@@ -82,14 +93,16 @@ def main():
     before, fit_before = response(env, RESET_CODE)
 
     values = tb.run(env, "calibration", calibration_deck(env))
-    tb.need(values, ["iref_v", "t_done", "supply_a", "start6_v", "ktap_strobe6"], "calibration")
+    tb.need(values, ["iref_v", "t_done", "supply_a", "start6_v", "ktap_strobe6"]
+            + [f"chop_{point}{bit}" for point in CHOP_POINTS for bit in range(1, 7)], "calibration")
     code = tb.code_of(values, env["vdd"])
 
     after, fit_after = response(env, code)
 
-    # one mismatch sample must reach all three runs unchanged
+    # one mismatch sample must reach all three runs unchanged: the two operating points agree
+    # to a microvolt, the transient's settled value to tb.IREF_TOLERANCE
     device = [before["iref_v"], values["iref_v"], after["iref_v"]]
-    if max(device) - min(device) > 1e-6:
+    if abs(before["iref_v"] - after["iref_v"]) > 1e-6 or abs(values["iref_v"] - before["iref_v"]) > tb.IREF_TOLERANCE:
         tb.fail(f"the iref diode differs between runs ({device}), so the runs saw different samples")
 
     print(f"iref_diode_v = {device[0]:.6f}")
@@ -105,6 +118,12 @@ def main():
     print(f"start_error_mv = {max(abs(start + 0.2) for start in starts) * 1e3:.3f}")
     windows = [values[f"t_strobe{bit}"] - values[f"t_release{bit}"] for bit in range(1, 7)]
     print(f"window_error_pct = {100 * (sum(windows) / len(windows) / (2 * tb.CLOCK_PERIOD) - 1):.4f}")
+    chops = [(values[f"t_chop{bit}"] + CHOP_POINTS["far"], values[f"chop_far{bit}"],
+              values[f"t_chop{bit}"] + CHOP_POINTS["near"], values[f"chop_near{bit}"],
+              values[f"t_chop{bit}"] + CHOP_POINTS["after"], values[f"chop_after{bit}"]) for bit in range(1, 7)]
+    chop_mean, chop_worst = measure.step_loss_pct(chops, 2 * tb.CLOCK_PERIOD)
+    print(f"chop_loss_pct = {chop_mean:.3f}")
+    print(f"chop_loss_worst_pct = {chop_worst:.3f}")
     for name in ("vcm", "vrefp", "ktap"):
         print(f"{name}_drift_mv = {drift_mv(values, name):.3f}")
     print(f"replica_cm_after_done_v = {(values['rep_cm'] + values['rep_cmn']) / 2:.4f}")

@@ -30,7 +30,7 @@ vchop chop 0 0
 vchopb chopb 0 {vdd}
 
 xdut vdd 0 inp inn n1p n1n n2p n2n s1p s1n s2p s2n nrp nrn srp srn topp topn
-+ vbp vbpc vbnc vbn vcm vcmr vcm vcm vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb core
++ vbp vbpc vbnc vbn vcm vcmr vcm vcm vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb chop chopb core
 
 * loop probes between each node and its cmfb sense ports, zero unless the case is measured
 vp1p n1p s1p dc 0 ac {u1}

@@ -48,7 +48,7 @@ rstrobe strobel strobein 100
 xbstrobe strobe strobein vdd 0 sg13g2_buf_2
 
 xsampler vdd 0 outp outn topp topn vrst vrefp vrefn pre preb sampler
-xdut vddcomp 0 topp topn strobe q qb comparator
+xdut vddcomp 0 topp topn strobe q qb vddcomp comparator
 vcomp vdd vddcomp 0
 
 * the output latch starts set, so that it draws no current before its first decision

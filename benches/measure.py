@@ -177,3 +177,28 @@ def tone(time_s, signal, freq_hz, cycles, samples_per_cycle=64):
     phase_deg = math.degrees(math.remainder(phase, 2 * math.pi))
     hd3 = 20 * math.log10(third / first) if third > 0 else -math.inf
     return Tone(float(first), float(phase_deg), float(hd3))
+
+
+def step_loss_pct(samples, window_s):
+    """Charge lost at the replica's mid-window chop, in % of the step a whole window gives.
+
+    samples holds one (t_far, v_far, t_near, v_near, t_after, v_after) tuple a window: two
+    points of the ramp before the chop edge, which give its slope, and one after the chopper
+    has settled. The loss is the point after against the line through the first two, over
+    the slope times the window, so a ramp that loses charge at the edge reads negative.
+    Returns the mean and the worst (most negative) of the windows."""
+    if not samples:
+        raise ValueError("no window to measure")
+    losses = []
+    for sample in samples:
+        t_far, v_far, t_near, v_near, t_after, v_after = (float(value) for value in sample)
+        if not all(math.isfinite(value) for value in sample):
+            raise ValueError("non-finite value in data")
+        if not t_far < t_near < t_after:
+            raise ValueError("the points of a window are not in time order")
+        slope = (v_near - v_far) / (t_near - t_far)
+        if slope == 0:
+            raise ValueError("the ramp before the chop is flat")
+        expected = v_near + slope * (t_after - t_near)
+        losses.append(100 * (v_after - expected) / (slope * window_s))
+    return sum(losses) / len(losses), min(losses)

@@ -27,7 +27,7 @@ vchopb chopb 0 {vdd}
 * both replica inputs sit on vcm, because on the k vref taps the replica would
 * integrate to a rail at the operating point
 xdut vdd 0 inp inn outp outn n2p n2n outp outn n2p n2n repp repn repp repn topp topn
-+ vbp vbpc vbnc vbn vcm vcmr vcm vcm vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb core
++ vbp vbpc vbnc vbn vcm vcmr vcm vcm vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb chop chopb core
 cportp outp 0 10f
 cportn outn 0 10f
 
@@ -35,7 +35,7 @@ cportn outn 0 10f
 * 1 Gohm puts the plates at the reset level for the operating point and is
 * invisible at 15 MHz
 vstrobe strobe 0 0
-xcomp vdd 0 topp topn strobe q qb comparator
+xcomp vdd 0 topp topn strobe q qb vdd comparator
 rtopp topp vrst 1g
 rtopn topn vrst 1g
 

@@ -29,13 +29,13 @@ vsampleb sampleb 0 0
 vchop chop 0 0
 vchopb chopb 0 {vdd}
 xdut vdd 0 inp inn outp outn n2p n2n outp outn n2p n2n repp repn repp repn topp topn
-+ vbp vbpc vbnc vbn vcm vcmr vtp vtn vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb core
++ vbp vbpc vbnc vbn vcm vcmr vtp vtn vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb chop chopb core
 cloadp outp 0 10f
 cloadn outn 0 10f
 
 * each cmfb resistor of the drawn core is a chain of rppd segments whose inner nodes
 * touch nothing but the resistor model, which leaves the first matrix singular
-.option rshunt=1e12
+.option rshunt=1e9
 
 .control
 set num_threads=1

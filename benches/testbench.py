@@ -10,7 +10,11 @@ COSIM = ROOT / "build" / "cosim" / "cal_logic_cosim.so"
 
 CLOCK_PERIOD = 25e-9
 FIRST_EDGE = 12.5e-9
-RELEASE = 100e-9
+# the transients start from power-up, whose operating point (every source at zero) always
+# converges; the extracted core's operating point at full supply fails gmin and source
+# stepping at some corners. rst_n is released 0.5 us after vdd settles, as the README states.
+RAMP = 100e-9
+RELEASE = RAMP + 0.5e-6
 LOGIC_INPUTS = ["pre", "chop", "strobe", "sample"] + [f"t{i}" for i in range(7)] + [f"b{i}" for i in range(3)]
 LOGIC_STATUS = ["done", "err"] + [f"c{i}" for i in range(6)]
 
@@ -47,19 +51,21 @@ def includes(env, logic):
     return lines
 
 
-def supplies(vdd, load_farad=10e-15):
+def supplies(vdd, load_farad=10e-15, ramp=False):
     # the dut line comes first and never changes, so every run of a sample draws the same mismatch
+    def source(value):
+        return f"pwl(0 0 {RAMP} {value})" if ramp else f"{value}"
     return [
         f"xdut {PORTS} firgmcal",
         "",
-        "* supply and references",
-        f"vsup vsup 0 {vdd}",
+        "* supply and references" + (f", ramped from zero over {RAMP * 1e9:g} ns" if ramp else ""),
+        f"vsup vsup 0 {source(vdd)}",
         "rsup vsup vdd 0.2",
-        "vrefp refp 0 0.52",
+        f"vrefp refp 0 {source(0.52)}",
         "rrefp refp vrefp 50",
-        "vrefn refn 0 0.12",
+        f"vrefn refn 0 {source(0.12)}",
         "rrefn refn vrefn 50",
-        "iref vdd iref 10u",
+        f"iref vdd iref {source('10u')}",
         "",
         "* load beyond the port",
         f"cloadp outp 0 {load_farad}",
@@ -125,8 +131,10 @@ def run(env, name, lines):
     text = log.read_text(errors="replace")
     if done.returncode != 0:
         raise BenchError(f"ngspice {deck.name} exited {done.returncode}, see {log} and {errors}")
+    # a singular matrix inside gmin or source stepping is a step that ngspice retries; an
+    # operating point that fails at last ends in an error line, which stays fatal
     bad = [line for line in (text + "\n" + errors.read_text(errors="replace")).splitlines()
-           if re.search(r"(?i)^\s*error|meas.*failed|failed!|timestep too small|singular matrix|no such|aborted", line)]
+           if re.search(r"(?i)^\s*error|meas.*failed|failed!|timestep too small|no such|aborted", line)]
     if bad:
         raise BenchError(f"{deck.name}: {bad[0].strip()} (see {log} and {errors})")
     values = {}
@@ -171,6 +179,12 @@ def ac_deck(env, code, load_farad=10e-15):
 def code_of(values, vdd):
     bits = [values[f"code{i}_v"] for i in range(6)]
     return sum((bit > vdd / 2) << i for i, bit in enumerate(bits))
+
+
+# the iref diode's voltage just before the reset release, settled after the ramp; a run of
+# another mismatch sample moves it by about a millivolt
+IREF_AT = RELEASE - 1e-9
+IREF_TOLERANCE = 1e-4
 
 
 def cycles_of(t_done):

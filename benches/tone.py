@@ -7,9 +7,9 @@ FREQUENCY = 15e6
 PEAK = 0.05
 CYCLES = 6
 
-# done is due 52 cycles after the reset release (1.41 us); the filter's envelope settles
-# with 2Q/w0 = 64 ns, so 0.4 us after done leaves 0.2% of the last code step
-LATEST_DONE = 1.45e-6
+# done is due 52 cycles after the reset release (1.31 us after it); the filter's envelope
+# settles with 2Q/w0 = 64 ns, so 0.4 us after done leaves 0.2% of the last code step
+LATEST_DONE = tb.RELEASE + 1.35e-6
 SETTLE = 0.4e-6
 
 
@@ -18,7 +18,7 @@ def tone_deck(env, stop):
     return [
         "firgmcal calibration and 15 mhz tone",
         *tb.includes(env, logic=True),
-        *tb.supplies(vdd),
+        *tb.supplies(vdd, ramp=True),
         *tb.input_sources(PEAK, FREQUENCY),
         *tb.logic_sources(vdd),
         *tb.TRANSIENT,
@@ -26,7 +26,7 @@ def tone_deck(env, stop):
         "set num_threads=1",
         "save v(done) v(inp) v(inn) v(outp) v(outn) v(iref)",
         f"tran 0.1n {stop} 0 {tb.MAX_STEP}",
-        "meas tran iref_v find v(iref) at=0",
+        f"meas tran iref_v find v(iref) at={tb.IREF_AT}",
         f"meas tran t_done when v(done)={vdd / 2} rise=1",
         "let vin = v(inp) - v(inn)",
         "let vout = v(outp) - v(outn)",

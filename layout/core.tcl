@@ -1039,10 +1039,10 @@ proc core_cell {} {
         si6  {switch a chopn  b rinn   on preb    onb pre}
         si7  {switch a vcm    b rinp   on pre     onb preb}
         si8  {switch a vcm    b rinn   on pre     onb preb}
-        so1  {switch a slicep b repp   on chopb   onb chop}
-        so2  {switch a slicen b repn   on chopb   onb chop}
-        so3  {switch a slicep b repn   on chop    onb chopb}
-        so4  {switch a slicen b repp   on chop    onb chopb}
+        so1  {switch a slicep b repp   on chopob  onb chopo}
+        so2  {switch a slicen b repn   on chopob  onb chopo}
+        so3  {switch a slicep b repn   on chopo   onb chopob}
+        so4  {switch a slicen b repp   on chopo   onb chopob}
         sp1  {switch a prep   b repp   on pre     onb preb}
         sp2  {switch a pren   b repn   on pre     onb preb}
         rstp {reset  a topp   b vrst   on sample}
@@ -1074,7 +1074,7 @@ proc core_cell {} {
     set ylow [buses -1.6 1.0 {
         s1p outp vss n2p s2p inp,i1tp,vcmr s1n outn vdd n2n s2n vcm inn,i1tn,srp topp,srn
         topn,slicep botp,slicen botn,rinp rinn repp vrefp,chopp,prep repn vrefn,chopn,pren vrst,vtp
-        sample,pre sampleb,preb i2tp,chop i2tn,chopb vtn}]
+        sample,pre sampleb,preb i2tp,chop i2tn,chopb vtn chopo chopob}]
 
     set bb [place edge_l edgel 0 0]
     drop vdd 2.5 0.3
@@ -1128,7 +1128,7 @@ proc core_cell {} {
 
     draw_buses {{outp outn n2p n2n}} {
         inp inn outp outn n2p n2n s1p s1n s2p s2n repp repn srp srn topp topn
-        vcm vcmr vtp vtn vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb}
+        vcm vcmr vtp vtn vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb chopo chopob}
 
     # supply and bias pins on the first slice
     pin vss metal5 0 0 2.0 2.0

@@ -2,7 +2,7 @@
 * outp and outn carry the caps, the precharge and the sampling network's cs
 
 .subckt replica vdd vss outp outn sensep sensen topp topn vbp vbpc vbnc vbn vcmr vcm vtp vtn vrst
-+ vrefp vrefn prep pren pre preb sample sampleb chop chopb
++ vrefp vrefn prep pren pre preb sample sampleb chop chopb chopo chopob
 * input chopper
 xsi1 vdd vss vtp chopp chopb chop tgate
 xsi2 vdd vss vtn chopn chopb chop tgate
@@ -23,11 +23,12 @@ xcmb vdd vss sensep sensen vcmr cmb vbp cmfb
 xgmc vdd vss inp inn slicep slicen vbp vbpc vbnc vbn cmc gm_slice
 xcmc vdd vss sensep sensen vcmr cmc vbp cmfb
 
-* output chopper
-xso1 vdd vss slicep outp chopb chop tgate
-xso2 vdd vss slicen outn chopb chop tgate
-xso3 vdd vss slicep outn chop chopb tgate
-xso4 vdd vss slicen outp chop chopb tgate
+* output chopper on chopo, which lags chop by about the slices' delay, so that the caps
+* are swapped when the slice current reverses and not before it (design notes, chop loss)
+xso1 vdd vss slicep outp chopob chopo tgate
+xso2 vdd vss slicen outn chopob chopo tgate
+xso3 vdd vss slicep outn chopo chopob tgate
+xso4 vdd vss slicen outp chopo chopob tgate
 
 * precharge to -vref/2 about 0.42 v from the precharge ladder, equal source resistance on both sides
 xsp1 vdd vss prep outp pre preb tgate

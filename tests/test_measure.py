@@ -180,3 +180,60 @@ def test_tone_time_not_increasing():
         measure.tone(time, np.cos(2 * math.pi * F0 * time), F0, 6)
     with pytest.raises(ValueError, match="increasing"):
         measure.tone(time[::-1], np.cos(2 * math.pi * F0 * time), F0, 6)
+
+
+# step_loss_pct
+
+
+def ramp_window(slope, loss_v, t_chop=25e-9):
+    # a ramp of the given slope that drops loss_v at the chop edge
+    def v(t):
+        return slope * t - (loss_v if t > t_chop else 0.0)
+    points = [t_chop - 18e-9, t_chop - 3e-9, t_chop + 5e-9]
+    return tuple(value for t in points for value in (t, v(t)))
+
+
+def test_step_loss_known_drop():
+    # 8 mV/ns over 50 ns is 400 mV; a 12 mV drop is -3%
+    mean, worst = measure.step_loss_pct([ramp_window(8e6, 12e-3)], 50e-9)
+    assert mean == pytest.approx(-3.0, abs=1e-9)
+    assert worst == pytest.approx(-3.0, abs=1e-9)
+
+
+def test_step_loss_falling_ramp():
+    # a falling ramp that loses charge moves up at the edge, and still reads a loss
+    mean, _ = measure.step_loss_pct([ramp_window(-8e6, -12e-3)], 50e-9)
+    assert mean == pytest.approx(-3.0, abs=1e-9)
+
+
+def test_step_loss_gain_reads_positive():
+    mean, _ = measure.step_loss_pct([ramp_window(8e6, -4e-3)], 50e-9)
+    assert mean == pytest.approx(1.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("first, second", [(12e-3, 4e-3), (4e-3, 12e-3)])
+def test_step_loss_worst_in_both_orders(first, second):
+    mean, worst = measure.step_loss_pct([ramp_window(8e6, first), ramp_window(8e6, second)], 50e-9)
+    assert mean == pytest.approx(-2.0, abs=1e-9)
+    assert worst == pytest.approx(-3.0, abs=1e-9)
+
+
+def test_step_loss_window_scales():
+    # the same drop over a window twice as long is half the share
+    mean, _ = measure.step_loss_pct([ramp_window(8e6, 12e-3)], 100e-9)
+    assert mean == pytest.approx(-1.5, abs=1e-9)
+
+
+@pytest.mark.parametrize("sample", [
+    (7e-9, 0.1, 22e-9, 0.1, 30e-9, 0.2),          # flat ramp
+    (22e-9, 0.1, 7e-9, 0.2, 30e-9, 0.3),          # points out of order
+    (7e-9, float("nan"), 22e-9, 0.2, 30e-9, 0.3),  # garbled value
+])
+def test_step_loss_bad_window(sample):
+    with pytest.raises(ValueError):
+        measure.step_loss_pct([sample], 50e-9)
+
+
+def test_step_loss_no_window():
+    with pytest.raises(ValueError):
+        measure.step_loss_pct([], 50e-9)

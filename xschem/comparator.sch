@@ -7,7 +7,7 @@ E {}
 T {q high means inp was above inn when strobe rose} -600 -660 0 0 0.3 0.3 {}
 T {strobe inverter} -340 -380 0 0 0.2 0.2 {}
 T {tail bias, about 6 uA} -120 -540 0 0 0.2 0.2 {}
-T {tail always on, about 70 uA at tt} 160 -540 0 0 0.2 0.2 {}
+T {tail on through the search, about 70 uA at tt, off once en falls} 160 -540 0 0 0.2 0.2 {}
 T {the tail never switches, so the input channels stay formed and the
 floating top plates see no kick when strobe rises} 160 -520 0 0 0.15 0.15 {}
 T {12 um2 each in a well on the tail, narrow for a short aperture} 360 -360 0 0 0.2 0.2 {}
@@ -29,7 +29,9 @@ N 120 -450 180 -450 {lab=vbias}
 N 20 -420 20 -400 {lab=vbias}
 N 20 -400 120 -400 {lab=vbias}
 N 120 -400 120 -450 {lab=vbias}
-N 20 -400 20 -370 {lab=vbias}
+N 20 -400 -60 -400 {lab=vbias}
+N -60 -400 -120 -400 {lab=vbias}
+N -60 -420 -60 -400 {lab=vbias}
 N 220 -420 220 -380 {lab=tail}
 N 140 -380 160 -380 {lab=tail}
 N 160 -380 220 -380 {lab=tail}
@@ -114,6 +116,7 @@ C {devices/ipin.sym} -600 -510 0 0 {name=p4 lab=inn}
 C {devices/ipin.sym} -600 -480 0 0 {name=p5 lab=strobe}
 C {devices/opin.sym} -600 -450 0 0 {name=p6 lab=q}
 C {devices/opin.sym} -600 -420 0 0 {name=p7 lab=qb}
+C {devices/ipin.sym} -600 -390 0 0 {name=p8 lab=en}
 C {sg13g2_pr/sg13_lv_pmos.sym} -300 -300 0 0 {name=MS1 l=0.13u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -280 -330 0 0 {name=l1 lab=vdd}
 C {devices/lab_pin.sym} -280 -300 0 0 {name=l2 lab=vdd}
@@ -125,8 +128,7 @@ C {devices/lab_pin.sym} -220 -240 0 1 {name=l6 lab=strobeb}
 C {sg13g2_pr/sg13_lv_pmos.sym} 40 -450 0 1 {name=MBI l=1u w=4u ng=1 m=1 as=1.36p ad=1.36p ps=8.68u pd=8.68u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 20 -480 0 0 {name=l7 lab=vdd}
 C {devices/lab_pin.sym} 20 -450 0 0 {name=l8 lab=vdd}
-C {sg13g2_pr/rppd.sym} 20 -340 0 0 {name=RBI w=0.5e-6 l=230e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {devices/lab_pin.sym} 20 -310 0 0 {name=l9 lab=vss}
+C {sg13g2_pr/rppd.sym} -120 -370 0 0 {name=RBI w=0.5e-6 l=230e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 -450 0 0 {name=MT l=1u w=48u ng=12 m=1 as=10.32p ad=9.12p ps=61.16u pd=52.56u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 220 -480 0 0 {name=l10 lab=vdd}
 C {devices/lab_pin.sym} 220 -450 0 1 {name=l11 lab=vdd}
@@ -212,3 +214,13 @@ C {devices/lab_pin.sym} 900 530 0 1 {name=l64 lab=q}
 C {devices/lab_pin.sym} 860 560 0 0 {name=l65 lab=vss}
 C {devices/lab_pin.sym} 860 530 0 0 {name=l66 lab=vss}
 C {devices/lab_pin.sym} 860 480 0 1 {name=l67 lab=qb}
+C {sg13g2_pr/sg13_lv_nmos.sym} -140 -310 0 0 {name=MEN l=0.13u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -160 -310 0 0 {name=l68 lab=en}
+C {devices/lab_pin.sym} -120 -280 0 0 {name=l9 lab=vss}
+C {devices/lab_pin.sym} -120 -310 0 1 {name=l69 lab=vss}
+C {sg13g2_pr/sg13_lv_pmos.sym} -40 -450 0 1 {name=MPD l=0.13u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {devices/lab_pin.sym} -20 -450 0 1 {name=l70 lab=en}
+C {devices/lab_pin.sym} -60 -480 0 0 {name=l71 lab=vdd}
+C {devices/lab_pin.sym} -60 -450 0 0 {name=l72 lab=vdd}
+T {after done, en low opens the bias branch and MPD lifts the tail gate to vdd;
+2 um series nmos is about 1 kohm beside the bias resistor} -300 -500 0 0 0.15 0.15 {}

@@ -68,8 +68,10 @@ s.text("an idle segment is steered to vdd, not opened, because a mirror that dro
 s.text("kicks its gate line by about 50 mV and the line then needs 85 ns to recover", 0, -175)
 
 unit_w, unit_l, switch_w = 0.5, 4, 0.6
-branches = [("ref", "iref", "vdd", 20, "reference diode, 20 units make the unit iref/20"),
-            ("base", "idac", "vdd", 24, "fixed base, 24 units")]
+# the extracted core needs about 2 times the current at ss_hot that it needs at ff_cold; a 0.625 uA
+# step (iref/16) and a base of 22 units spread the four corners over codes 10 to 55
+branches = [("ref", "iref", "vdd", 16, "reference diode, 16 units make the unit iref/16"),
+            ("base", "idac", "vdd", 22, "fixed base, 22 units")]
 branches += [(f"t{i}", "idac", f"t{i}", 8, "thermometer segment, 8 units" if i == 0 else None) for i in range(7)]
 branches += [("b2", "idac", "b2", 4, "4 units"), ("b1", "idac", "b1", 2, "2 units"), ("b0", "idac", "b0", 1, "1 unit")]
 

@@ -5,13 +5,13 @@ V {}
 S {}
 E {}
 T {reference ladder, 10 kohm, 40 uA from 0.4 V} -40 -330 0 0 0.3 0.3 {}
-T {k = (R3 + R4 + R5) / 10k = 0.2122} -40 -300 0 0 0.2 0.2 {}
+T {k = (R3 + R4 + R5) / 10k = 0.2175, 2.5% above 0.2122 (design notes, k terms)} -40 -300 0 0 0.2 0.2 {}
 T {2.5 kohm} 30 -210 0 0 0.2 0.2 {}
-T {1.44 kohm} 30 -110 0 0 0.2 0.2 {}
-T {1.06 kohm} 30 -10 0 0 0.2 0.2 {}
+T {1.41 kohm} 30 -110 0 0 0.2 0.2 {}
+T {1.09 kohm} 30 -10 0 0 0.2 0.2 {}
 T {0.5 kohm} 30 90 0 0 0.2 0.2 {}
-T {0.56 kohm} 30 190 0 0 0.2 0.2 {}
-T {3.94 kohm} 30 290 0 0 0.2 0.2 {}
+T {0.59 kohm} 30 190 0 0 0.2 0.2 {}
+T {3.91 kohm} 30 290 0 0 0.2 0.2 {}
 T {3 pF on every tap holds it against the replica's gate charge} 140 -300 0 0 0.2 0.2 {}
 T {precharge ladder, apart from the reference taps because each precharge returns about 0.4 pC} 640 -330 0 0 0.3 0.3 {}
 T {prep is the midpoint of two 5 kohm, pren a 2.5 kohm copy of its source resistance with no dc current} 640 -300 0 0 0.2 0.2 {}
@@ -54,11 +54,11 @@ C {devices/opin.sym} 400 150 0 0 {name=p8 lab=vrst}
 C {devices/opin.sym} 1000 -50 0 0 {name=p9 lab=prep}
 C {devices/opin.sym} 1000 -150 0 0 {name=p10 lab=pren}
 C {sg13g2_pr/rppd.sym} 0 -200 0 0 {name=R1 w=8e-6 l=76.71e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R2 w=8e-6 l=44.04e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R3 w=8e-6 l=32.40e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 -100 0 0 {name=R2 w=8e-6 l=43.23e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 0 0 0 {name=R3 w=8e-6 l=33.21e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/rppd.sym} 0 100 0 0 {name=R4 w=8e-6 l=15.13e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R5 w=8e-6 l=17.01e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
-C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R6 w=8e-6 l=121.02e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 200 0 0 {name=R5 w=8e-6 l=17.82e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 0 300 0 0 {name=R6 w=8e-6 l=120.21e-6 model=rppd body=vss spiceprefix=X b=0 m=1}
 C {sg13g2_pr/cap_cmim.sym} 200 -100 0 0 {name=C1 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 200 -70 0 0 {name=l1 lab=vss}
 C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=C2 model=cap_cmim w=44.7e-6 l=44.7e-6 m=1 spiceprefix=X}
