@@ -162,6 +162,9 @@ def ac_deck(env, code, load_farad=10e-15):
         *code_sources(vdd, code),
         ".control",
         "set num_threads=1",
+        # when gmin and source stepping fail (the extracted core at ss_cold), the operating
+        # point comes from 2 us of transient in 1 ns steps from zero node voltages
+        "optran 1 1 1 1n 2u 0",
         "op",
         "echo result iref_v $&v(iref)",
         "ac dec 400 2meg 80meg",

@@ -743,3 +743,95 @@ Lead resistors for the extracted core
    The schematic core has none of the wiring, so the longer lead resistors overcompensate it. The
    models configuration still simulates the schematic core with the estimated wire loads, and will
    read a lower gain and Q until the core gets its layout key there.
+
+Calibration on the extracted core
+---------------------------------
+
+Runs named r1 and r2 are ``signoff sim signoff/firgmcal.toml cal --corner tt,ss_hot,ss_cold,ff_cold
+-j 4 --samples 0 --out build/signoff/rN`` on the extracted core. Figures marked "hand run" come from
+calibration transients of the schematic core at tt, written by hand from the cal bench's deck with
+one change each, cut at 0.37 us after the first release and not kept in the repository.
+
+Charge lost at the mid-window chop
+   The replica's input and output choppers switched on the same edge, while the slices' output
+   current reverses about 1 ns after their inputs swap. For that time the current charged the caps
+   the wrong way. Fitted on repp - repn about the first chop edge (hand runs), the loss was 3.18% of
+   the window's step with the output chopper on chop, 2.51% through one sg13g2_dlygate4sd1_1,
+   1.93% through a dlygate4sd3_1 and 1.74% through a dlygate4sd3_1 and a dlygate4sd2_1. The output
+   chopper now has its own core ports, chopo and chopob, driven at the top level through the two
+   delay cells (spice/firgmcal.spice). The rest of the loss did not fall with more delay, so it is
+   not the slices' delay alone; it is left in the k terms below. The cal bench now prints the loss
+   of every window from three points of the ramp about the chop edge (chop_loss_pct, the mean of
+   the six windows, and chop_loss_worst_pct).
+
+Operating point of the extracted circuit at full supply
+   With the idle top plates held only by an off device, the calibration transient's operating
+   point at full supply failed gmin and source stepping and the transient operating point at ss_cold
+   and ff_cold (run r1 and an earlier run of the same corners). ``rshunt=1e9`` in place of 1e12 let
+   an operating-point-only copy of the ff_cold deck converge by source stepping, but the ss_cold deck
+   still failed with rshunt=1e9, with ``.option noopiter`` and with ``gminsteps=100`` (hand runs of
+   its operating point alone, each ending in nan). The cal and tone transients now start from
+   power-up: supply, references and iref ramp from zero over 100 ns, whose operating point has every
+   source at zero, and rst_n is released 0.5 us after the ramp, as the README's port table states.
+   The iref diode's voltage, which ties the three runs of one mismatch sample together, is read just
+   before the release and must agree with the operating points' value within 0.1 mV. rshunt stays at
+   1e9: 1 Gohm on a top plate moves a 50 ns window by less than 0.1 mV. A singular-matrix warning
+   inside gmin or source stepping no longer voids a run, since ngspice retries the step and a failed
+   operating point ends in an error line that still does.
+
+Comparator current after done
+   At tt the extracted circuit drew 1.244 mW at the calibrated code, 44 uW over the limit, and the
+   comparator's always-on tail took about 75 uA of it. The comparator now has an enable: after done,
+   en falls, an nmos opens the bias branch and a small pmos lifts the tail's gate to vdd. In the
+   search en is held high and the comp bench ties it to vdd, so its figures do not move.
+
+DAC range on the extracted core
+   With the unit iref/20 on a base of 24 units the extracted core calibrated to code 44 at tt and 23
+   at ff_cold, and ss_hot ran into the top stop (code 63, range_err). The current it needs at ss_hot
+   is about twice the current at ff_cold. The unit is now iref/16 (0.625 uA) on a base of 22 units,
+   which gives codes 15, 29 and 59 at ff_cold, tt and ss_hot in run r1 (k 0.2122), and a span of
+   3.74 (dac bench, tt).
+
+k terms
+   The calibration sets the code at which the replica's step over the window reaches Vref, so any
+   term that shortens the step raises f0 by as much. Measured terms, with the run that measured each:
+
+   ========================================  ==========================  ====================
+   term                                      effect on f0                run
+   ========================================  ==========================  ====================
+   chop loss, mean of six windows            +1.0% tt, +1.3% ss_hot,     r2, chop_loss_pct
+                                             +1.8% ss_cold, +2.7%
+                                             ff_cold
+   window edges (strobe less release)        +0.12 to +0.22%             r2, window_error_pct
+   precharge start error, worst release      3.0 to 6.0 mV, up to 1.5%   r2, start_error_mv
+                                             of the 0.4 V step
+   comparator trip against Vref              0.35 to 0.42%               comp bench, all corners
+   SAR truncation (the code stops at the     +0.5% on average, half the  r2, f0 at the code
+   first step above Vref)                    1% step of f0 per code      and at code 32
+   replica against node 2, Gm/C              +0.3% at tt                 nodes bench, tt, code 44
+   ========================================  ==========================  ====================
+
+   Large-signal Gm at k Vref, switch charge and the drop across the replica's lead resistor were not
+   measured apart in this cut; they are inside the calibrated f0 of each run. With k = 0.2122 the
+   calibrated f0 read 15.17 MHz at tt, 15.42 at ss_hot and 15.16 at ff_cold (r1; ss_cold's operating
+   point failed there). Run r2 had k lowered by 2% and read 15.46, 15.75, 15.96 and 15.37 MHz at tt,
+   ss_hot, ss_cold and ff_cold: lowering k raises f0, since the replica's input is k Vref, and the
+   2% went the wrong way. The divider now sets k = 0.2175, 2.5% above 0.2122, which centres the four
+   corners of r1 and r2 scaled to it (about 14.8 to 15.3 MHz); the sum of the terms above is within
+   3%. The CI run records the calibrated figures.
+
+Operating point of the response decks
+   The CI run of commit ed78465 (clean clone, ``.ci/run``) lost the ss_cold calibration in its
+   last response deck (code 37): gmin and source stepping failed and ngspice's default transient
+   operating point ran for 24 CPU minutes and failed. With ``optran 1 1 1 1n 2u 0`` before ``op``
+   the same deck, run by hand, found the operating point in 154 s, with the iref diode at the
+   value of the run's other decks (0.43984 V). The response decks of the cal bench now carry that
+   line. The calibration transients keep their start from power-up.
+
+CI time
+   The same CI run took 49 minutes of wall time in the spec group of firgmcal (2940 s) against
+   35 minutes allowed, 298 CPU minutes in all: cal 190 (12 runs, each transient 670 to 740 s on
+   the extracted core), tone 59 (4 runs, about 900 s each, over the 10 CPU minutes a corner of
+   R10), startup 46. Without the lost ss_cold deck the runs still need about 37 minutes on 8
+   cores. Not met in this cut; the start from power-up added about 150 s to every calibration
+   transient.

@@ -160,8 +160,8 @@ by reading. No limit was eased.
    * - R6
      - gm_gain had 1.6 dB of margin at ss_hot and the CM loop 3.9 deg at ff_cold, before any layout.
      - costs margin on the extracted core
-     - The DAC unit falls to iref/20, so code 63 carries less current, and the CMFB steers 1.5 units
-       of 5.5 rather than 2 of 5.5.
+     - The DAC's largest current is set by the corners' calibrated codes on the extracted core (unit
+       iref/16 on a base of 22 units), and the CMFB steers 1.5 units of 5.5 rather than 2 of 5.5.
      - gm_gain and cmfb_phase_margin at every corner, cmfb on the core
    * - R7
      - The estimated wire loads sat inside the core's netlist, which LVS would refuse.
@@ -182,7 +182,8 @@ by reading. No limit was eased.
    * - R10
      - The tone transient took 12 to 13 CPU-minutes a corner.
      - costs CI time
-     - The transient ends six periods of the tone after a 0.4 us settling past done, on a 0.2 ns step.
+     - The transient ends six periods of the tone after a 0.4 us settling past done, on a 0.5 ns
+       largest step with the klu solver.
      - the CPU time of every bench from the whole run, in the README
    * - R11
      - A static preamplifier would lag the replica's 8 mV/ns ramp by 3 to 6 ns, so f0 would read 6 to

@@ -24,37 +24,34 @@ It is meant to need no production trim.
 
 ## Results
 
-Figures from one whole run of `signoff run signoff/firgmcal.toml` in CI on a clean clone
-(report build/signoff/firgmcal/report.json). Every figure is from the schematic, with junction areas
-and the estimated wire loads of spice/wire_loads.spice. No layout exists yet, so no figure is from an
-extracted netlist, and none comes from a model. A row marked pending is listed, with its reason, in
-signoff/pending.
+Figures from the CI run of commit ed78465 (`.ci/run` on a clean clone with an empty HOME). Every
+bench that holds the core simulates its extracted netlist; bias, DAC, divider, comparator and the
+kit cells are schematics. No figure comes from a model. A row not met or not measured is listed, with
+its reason, in signoff/pending.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| main_typical, tone.gain_db (dB) | -1.5 to 1.5 | 0.97 | | | | met |
-| main_corners, tone.gain_db (dB) | -1.5 to 1.5 | 0.97 | -3.50 | -0.20 | 0.61 | pending |
-| f0_calibrated, cal.f0_mhz (MHz) | 14.25 to 15.75 | 14.77 | 12.24 | 14.04 | 13.91 | pending |
-| f0_uncalibrated, cal.f0_uncal_mhz (MHz) | reported | 17.95 | 14.68 | 16.79 | 21.09 | reported |
-| cal_cycles, cal.cycles | at most 100 | 52 | 52 | 52 | 52 | met |
-| cal_code, cal.code | 1 to 62 | 14 | 15 | 15 | 1 | met |
-| q_calibrated, cal.q | 2.4 to 3.6 | 3.36 | 3.30 | 3.13 | 3.64 | pending |
-| gain_at_f0, cal.gain_db (dB) | -1.5 to 1.5 | 1.02 | 0.88 | 0.46 | 1.69 | pending |
-| hd3, tone.hd3_dbc (dBc) | at most -35 | -86.4 | -82.2 | -81.2 | -70.8 | met |
-| power_typical, cal.power_mw (mW) | at most 1.2 | 0.855 | | | | met |
-| gm_gain, gm.gain_db (dB) | at least 48 | 52.9 | 49.6 | 53.0 | 53.8 | met |
-| dac_span, dac.span | at least 2.8 | 3.51 | 3.50 | 3.50 | 3.53 | met |
-| cmfb_phase_margin, cmfb.pm_deg (deg) | at least 45 | 52.3 | 54.4 | 56.7 | 48.9 | met |
-| startup_common_mode, startup.cm_error_mv (mV) | at most 25 | 197 | 386 | 630 | 84 | pending |
+| main_corners, tone.gain_db (dB) | -1.5 to 1.5 | -0.05 | -0.63 | -0.93 | 0.71 | met |
+| f0_calibrated, cal.f0_mhz (MHz) | 14.25 to 15.75 | 14.88 | 15.08 | not measured | 14.74 | pending |
+| cal_code, cal.code | 1 to 62 | 27 | 55 | not measured | 13 | pending |
+| cal_cycles, cal.cycles | at most 100 | 52 | 52 | not measured | 52 | pending |
+| q_calibrated, cal.q | 2.4 to 3.6 | 2.97 | 2.77 | not measured | 3.27 | pending |
+| gain_at_f0, cal.gain_db (dB) | -1.5 to 1.5 | -0.04 | -0.63 | not measured | 0.75 | pending |
+| hd3, tone.hd3_dbc (dBc) | at most -35 | -91.6 | -74.7 | -98.4 | -79.0 | met |
+| power_typical, cal.power_mw (mW) | at most 1.2 | 1.068 | | | | met |
+| gm_gain, gm.gain_db (dB), worst | at least 48 | | 49.2 | | | met |
+| dac_span, dac.span, worst | at least 2.8 | | 3.72 | | | met |
+| cmfb_phase_margin, cmfb.pm_deg (deg), worst | at least 45 | | | | 57.1 | met |
+| startup_common_mode, startup.cm_error_mv (mV), worst | at most 25 | 24.8 | | | | met |
 
 | row | limit | result | status |
 |---|---|---|---|
-| f0_mismatch, cal.f0_mhz over 8 fixed-seed samples at tt (MHz) | 14.25 to 15.75 | 12.26 to 14.88, 5 samples outside | pending |
-| comparator_offset, comp.offset_mv sigma over 30 samples at tt (mV) | at most 2 | 1.44 | met |
+| f0_mismatch, cal.f0_mhz over 8 fixed-seed samples at tt (MHz) | 14.25 to 15.75 | 14.41 to 15.06, codes 23 to 29, 8 of 8 inside | met |
+| comparator_offset, comp.offset_mv sigma over 30 samples at tt (mV) | at most 2 | 1.29 | met |
 
-The comp bench runs at tt only, because its one row is a mismatch row at the typical corner. The
-model, logic and flow rows, the layout, the model, the faults and the area are not built yet and are
-listed in signoff/pending.
+The ss_cold calibration lost the operating point of its last response deck in that run; the deck
+now falls back to a 2 us transient operating point (doc/design_notes.rst). The model, logic and flow
+rows are not built yet.
 
 ### CPU time of the benches
 
@@ -62,19 +59,18 @@ From the same run, summed from ngspice's analysis time in every run folder by be
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| cal | 12 | 66.2 |
-| tone | 4 | 47.8 |
-| startup | 4 | 16.4 |
-| dac | 4 | 0.5 |
+| cal | 12 | 189.8 |
+| tone | 4 | 58.5 |
+| startup | 4 | 46.5 |
+| cmfb | 4 | 2.5 |
+| dac | 4 | 0.6 |
 | comp | 30 | 0.3 |
-| cmfb | 4 | 0.1 |
-| gm | 4 | 0.05 |
-| total | | 131.3 |
+| gm | 4 | 0.04 |
+| total | | 298.1 |
 
-The spec group took 18.5 minutes of wall time on 8 cores, and the build and tests before it take
-about a minute. The longest single runs are the tone transients (11 to 13 CPU minutes each). An
-earlier whole run of the same circuits took 162 CPU minutes and 23 minutes of wall time, so these
-times vary by about a quarter from run to run.
+The spec group of firgmcal took 49 minutes of wall time on 8 cores, over the 35 minutes allowed;
+the lost ss_cold deck alone ran 24 CPU minutes. The tone transient takes about 15 CPU minutes a
+corner on the extracted core.
 
 ## Drawn core
 
@@ -93,34 +89,28 @@ its schematic. Bias, DAC and divider are schematics in both.
 | check | result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS against build/lvs/core.spice | fails: the drawn output load is still a whole slice with its CMFB, while the schematic now uses the load leaf (listed in signoff/pending) |
+| LVS against build/lvs/core.spice | match (CI run of ed78465) |
 | LU.b, the project's own script (`make rules`) | no violation, 196 N+ areas in p-well and 12 ties, every N+ point within 15 um of a tie |
 | wide-line spacing, the project's own script (`make rules`) | no violation on Metal1 to Metal5 (no TopMetal2 drawn) |
 | extraction | 6780 fF of wiring capacitance |
 | fault pair_a_well_to_vdd | caught by LVS |
 
-| response at code 32 | tt | ss_hot | ss_cold | ff_cold |
-|---|---|---|---|---|
-| gain_db, extracted (limit -1.5 to 1.5 dB) | 1.39 | 1.29 | 0.84 | 1.79 |
-| gain_db, schematic | 0.87 | 0.77 | 0.31 | 1.30 |
-| f0_mhz, extracted | 14.37 | 11.82 | 13.57 | 16.89 |
-| f0_mhz, schematic | 16.70 | 13.57 | 15.58 | 19.85 |
-| q, extracted | 3.56 | 3.53 | 3.36 | 3.75 |
-
-The row misses at ff_cold on the extracted core and is listed in signoff/pending. Most of the rise
-against the schematic comes from the wiring of the folding nodes, about 30 fF each, which the lead
-resistors sized on the schematic do not cancel. The models configuration does not use the drawn
-core yet.
+core_gain_at_f0 (response deck, code 32, extracted core with schematic bias, DAC and divider) read
+-0.79 dB at ss_cold to 0.26 dB across the four corners in the CI run of ed78465, inside -1.5 to
+1.5 dB; signoff still fails the row because bias, DAC and divider have no layout, which is listed
+in signoff/pending with a 'tool:' reason.
 
 ## State of the design
 
-Every block is a first cut on transistors. In the CI run above (schematics) the circuit calibrates
-itself at the typical corner within 52 clock cycles to 14.77 MHz and passes the 15 MHz tone at
-0.97 dB, so main_typical is met. At the other corners and under mismatch the calibration misses its target, because the comparator's
-threshold moves by about 1.8 mV per mV of the replica's common mode at the strobe, which changes from
-bit to bit. The divider ratio k (0.2495) was trimmed once at tt, and that trim carries a large part
-of this error. doc/design_notes.rst records each failure met and its cause, and doc/design_review.rst
-the review of the plan.
+Every block is a first cut on transistors, and the core is drawn (layout/core.tcl) and simulated from
+its extraction. The comparison is made in the charge domain on a StrongARM, the replica's output
+chopper lags its input chopper through two kit delay cells, the comparator is powered down after
+done, and k is 0.2175 (doc/design_notes.rst, k terms). In the CI run above the circuit calibrates to
+14.74 to 15.08 MHz at three corners and 14.41 to 15.06 MHz over eight mismatch samples; ss_cold was
+not measured there. Not done yet: the crossings (`make crossings`), the 30-sample `make
+cal-mismatch`, the Verilog-A model, the logic's bench, reset test and flow, their faults, the
+datasheet, and a CI time within 35 minutes. doc/design_notes.rst records each failure met and its
+cause, and doc/design_review.rst the review of the plan.
 
 ## Ports
 
@@ -132,7 +122,7 @@ the review of the plan.
 | vrefp, vrefn | input | bench reference, 0.52 V and 0.12 V, which also feeds the 10 kohm ladder (40 uA) |
 | iref | input | 10 uA pushed into the DAC's reference diode |
 | clk | input | 40 MHz, through a kit buffer |
-| rst_n | input | active-low reset, held low across at least one rising clock edge and released 0.5 us after vdd has settled |
+| rst_n | input | active-low reset, held low across at least one rising clock edge and released 0.5 us after vdd has settled (the cal, tone and startup benches release it so) |
 | done, range_err, code[5:0] | output | calibration status and code |
 | clk_l, rst_l, cmp_l and the *_l sequencer nets | internal | the logic boundary, where cal_logic connects through XSPICE bridges |
 
@@ -173,12 +163,13 @@ doc/core_layout.png from the GDS.
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf cells: gm_slice, cmfb, bias, dac, comparator, divider, tgate, load (the output load) |
-| spice/ | levels above the leaves: filter, replica, core, firgmcal, the wire loads and the sequencer's XSPICE wrapper |
+| xschem/ | leaf cells: gm_slice, cmfb, bias, dac (generated by dac.py beside it), comparator, divider, tgate, load (the output load), plate_reset, idle_plate |
+| spice/ | levels above the leaves: sampler, filter, replica, core, firgmcal and the sequencer's XSPICE wrapper |
 | layout/ | the core's Magic Tcl script, the EXTBlock patch of its GDS and the plot script |
 | rtl/ | cal_logic, the SAR sequencer, and its one-vector wrapper for d_cosim |
 | benches/ | signoff benches (decks and command benches), the measurement code and the CPU-time report |
 | layout/rules/ | the project's own measure of LU.b and the wide-line spacing rules (`make rules` on build/layout/core.gds) |
 | tests/ | pytest tests of the measurement code, the layout rule scripts and the sequencer in ngspice, and the planted faults |
 | signoff/ | the signoff configurations (the whole circuit and the drawn core), the locked limits and the pending list |
+| crossings/ | the configuration of the crossings of the ranges, run once outside CI by `make crossings` |
 | doc/ | design review, design notes |
