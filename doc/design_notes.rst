@@ -835,3 +835,8 @@ CI time
    R10), startup 46. Without the lost ss_cold deck the runs still need about 37 minutes on 8
    cores. Not met in this cut; the start from power-up added about 150 s to every calibration
    transient.
+
+Not run in this cut
+   ``make crossings`` and the 30-sample ``make cal-mismatch`` were not run, and no figure of them
+   exists; crossings stays in signoff/pending. The response decks' operating point fallback was run
+   by hand on the one ss_cold deck that had failed, not in a whole CI run.
