@@ -805,10 +805,13 @@ k terms
    window edges (strobe less release)        +0.12 to +0.22%             r2, window_error_pct
    precharge start error, worst release      3.0 to 6.0 mV, up to 1.5%   r2, start_error_mv
                                              of the 0.4 V step
-   comparator trip against Vref              0.35 to 0.42%               comp bench, all corners
+   comparator trip against Vref              0.35 to 0.42%               comp bench, schematic,
+                                                                         earlier section
    SAR truncation (the code stops at the     +0.5% on average, half the  r2, f0 at the code
    first step above Vref)                    1% step of f0 per code      and at code 32
-   replica against node 2, Gm/C              +0.3% at tt                 nodes bench, tt, code 44
+   replica against node 2, Gm/C              +0.3% at tt                 nodes bench, tt, code
+                                                                         44, extracted before
+                                                                         the chopo ports
    ========================================  ==========================  ====================
 
    Large-signal Gm at k Vref, switch charge and the drop across the replica's lead resistor were not

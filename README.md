@@ -80,7 +80,7 @@ replica's slices), between two edges of shorted dummy devices that LVS drops. Ea
 CMFB, its two input pairs as common-centroid quads in wells tied to their common sources, and bias and
 supply lines that run through to the next slice. The node buses run below the row, and below them
 stand the integrating capacitors (the replica's between node 2's), the three sampling networks and
-the replica's switches. The bounding box is 754 um by 135 um (0.102 mm2).
+the replica's switches. The drawn area is 0.103 mm2 (core.area_um2 = 103070 in the CI run of ed78465).
 
 Figures from `signoff run signoff/firgmcal_core.toml --only drc,lvs,pex,faults` and from `signoff sim
 signoff/firgmcal_core.toml response --corner CORNER`, on the extracted core and, with --schematic, on
@@ -90,9 +90,9 @@ its schematic. Bias, DAC and divider are schematics in both.
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
 | LVS against build/lvs/core.spice | match (CI run of ed78465) |
-| LU.b, the project's own script (`make rules`) | no violation, 196 N+ areas in p-well and 12 ties, every N+ point within 15 um of a tie |
+| LU.b, the project's own script (`make rules`) | no violation, 188 N+ areas in p-well and 12 ties (`make test` in the CI run of ed78465) |
 | wide-line spacing, the project's own script (`make rules`) | no violation on Metal1 to Metal5 (no TopMetal2 drawn) |
-| extraction | 6780 fF of wiring capacitance |
+| extraction | 6780 fF of wiring capacitance, from an extraction before the chopo and chopob ports were added; not measured again |
 | fault pair_a_well_to_vdd | caught by LVS |
 
 core_gain_at_f0 (response deck, code 32, extracted core with schematic bias, DAC and divider) read
