@@ -829,17 +829,18 @@ Operating point of the response decks
    operating point ran for 24 CPU minutes and failed. With ``optran 1 1 1 1n 2u 0`` before ``op``
    the same deck, run by hand, found the operating point in 154 s, with the iref diode at the
    value of the run's other decks (0.43984 V). The response decks of the cal bench now carry that
-   line. The calibration transients keep their start from power-up.
+   line. The calibration transients keep their start from power-up. In the CI run of commit
+   67a858d the ss_cold calibration then completed (15.24 MHz, code 37).
 
 CI time
-   The same CI run took 49 minutes of wall time in the spec group of firgmcal (2940 s) against
+   The CI run of ed78465 took 49 minutes of wall time in the spec group of firgmcal (2940 s) against
    35 minutes allowed, 298 CPU minutes in all: cal 190 (12 runs, each transient 670 to 740 s on
    the extracted core), tone 59 (4 runs, about 900 s each, over the 10 CPU minutes a corner of
    R10), startup 46. Without the lost ss_cold deck the runs still need about 37 minutes on 8
    cores. Not met in this cut; the start from power-up added about 150 s to every calibration
-   transient.
+   transient. The CI run of 67a858d, with no lost deck, took 56 minutes (3382 s) and 342 CPU
+   minutes (cal 211, tone 72, startup 55): still not met.
 
 Not run in this cut
    ``make crossings`` and the 30-sample ``make cal-mismatch`` were not run, and no figure of them
-   exists; crossings stays in signoff/pending. The response decks' operating point fallback was run
-   by hand on the one ss_cold deck that had failed, not in a whole CI run.
+   exists; crossings stays in signoff/pending.

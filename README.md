@@ -24,7 +24,7 @@ It is meant to need no production trim.
 
 ## Results
 
-Figures from the CI run of commit ed78465 (`.ci/run` on a clean clone with an empty HOME). Every
+Figures from the CI run of commit 67a858d (`.ci/run` on a clean clone with an empty HOME). Every
 bench that holds the core simulates its extracted netlist; bias, DAC, divider, comparator and the
 kit cells are schematics. No figure comes from a model. A row not met or not measured is listed, with
 its reason, in signoff/pending.
@@ -32,11 +32,11 @@ its reason, in signoff/pending.
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
 | main_corners, tone.gain_db (dB) | -1.5 to 1.5 | -0.05 | -0.63 | -0.93 | 0.71 | met |
-| f0_calibrated, cal.f0_mhz (MHz) | 14.25 to 15.75 | 14.88 | 15.08 | not measured | 14.74 | pending |
-| cal_code, cal.code | 1 to 62 | 27 | 55 | not measured | 13 | pending |
-| cal_cycles, cal.cycles | at most 100 | 52 | 52 | not measured | 52 | pending |
-| q_calibrated, cal.q | 2.4 to 3.6 | 2.97 | 2.77 | not measured | 3.27 | pending |
-| gain_at_f0, cal.gain_db (dB) | -1.5 to 1.5 | -0.04 | -0.63 | not measured | 0.75 | pending |
+| f0_calibrated, cal.f0_mhz (MHz) | 14.25 to 15.75 | 14.88 | 15.08 | 15.24 | 14.74 | met |
+| cal_code, cal.code | 1 to 62 | 27 | 55 | 37 | 13 | met |
+| cal_cycles, cal.cycles | at most 100 | 52 | 52 | 52 | 52 | met |
+| q_calibrated, cal.q | 2.4 to 3.6 | 2.97 | 2.77 | 2.66 | 3.27 | met |
+| gain_at_f0, cal.gain_db (dB) | -1.5 to 1.5 | -0.04 | -0.63 | -0.90 | 0.75 | met |
 | hd3, tone.hd3_dbc (dBc) | at most -35 | -91.6 | -74.7 | -98.4 | -79.0 | met |
 | power_typical, cal.power_mw (mW) | at most 1.2 | 1.068 | | | | met |
 | gm_gain, gm.gain_db (dB), worst | at least 48 | | 49.2 | | | met |
@@ -49,9 +49,7 @@ its reason, in signoff/pending.
 | f0_mismatch, cal.f0_mhz over 8 fixed-seed samples at tt (MHz) | 14.25 to 15.75 | 14.41 to 15.06, codes 23 to 29, 8 of 8 inside | met |
 | comparator_offset, comp.offset_mv sigma over 30 samples at tt (mV) | at most 2 | 1.29 | met |
 
-The ss_cold calibration lost the operating point of its last response deck in that run; the deck
-now falls back to a 2 us transient operating point (doc/design_notes.rst). The model, logic and flow
-rows are not built yet.
+The model, logic and flow rows are not built yet and stay in signoff/pending.
 
 ### CPU time of the benches
 
@@ -59,18 +57,18 @@ From the same run, summed from ngspice's analysis time in every run folder by be
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| cal | 12 | 189.8 |
-| tone | 4 | 58.5 |
-| startup | 4 | 46.5 |
-| cmfb | 4 | 2.5 |
-| dac | 4 | 0.6 |
+| cal | 12 | 211.1 |
+| tone | 4 | 71.7 |
+| startup | 4 | 55.4 |
+| cmfb | 4 | 3.2 |
+| dac | 4 | 0.7 |
 | comp | 30 | 0.3 |
-| gm | 4 | 0.04 |
-| total | | 298.1 |
+| gm | 4 | 0.05 |
+| total | | 342.4 |
 
-The spec group of firgmcal took 49 minutes of wall time on 8 cores, over the 35 minutes allowed;
-the lost ss_cold deck alone ran 24 CPU minutes. The tone transient takes about 15 CPU minutes a
-corner on the extracted core.
+The spec group of firgmcal took 56 minutes of wall time on 8 cores (3382 s), over the 35 minutes
+allowed. The tone transient takes about 18 CPU minutes a corner on the extracted core, over the 10
+of R10.
 
 ## Drawn core
 
@@ -80,7 +78,7 @@ replica's slices), between two edges of shorted dummy devices that LVS drops. Ea
 CMFB, its two input pairs as common-centroid quads in wells tied to their common sources, and bias and
 supply lines that run through to the next slice. The node buses run below the row, and below them
 stand the integrating capacitors (the replica's between node 2's), the three sampling networks and
-the replica's switches. The drawn area is 0.103 mm2 (core.area_um2 = 103070 in the CI run of ed78465).
+the replica's switches. The drawn area is 0.103 mm2 (core.area_um2 = 103070 in the CI run of 67a858d).
 
 Figures from `signoff run signoff/firgmcal_core.toml --only drc,lvs,pex,faults` and from `signoff sim
 signoff/firgmcal_core.toml response --corner CORNER`, on the extracted core and, with --schematic, on
@@ -89,14 +87,14 @@ its schematic. Bias, DAC and divider are schematics in both.
 | check | result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS against build/lvs/core.spice | match (CI run of ed78465) |
-| LU.b, the project's own script (`make rules`) | no violation, 188 N+ areas in p-well and 12 ties (`make test` in the CI run of ed78465) |
+| LVS against build/lvs/core.spice | match (CI run of 67a858d) |
+| LU.b, the project's own script (`make rules`) | no violation, 188 N+ areas in p-well and 12 ties (`make test` in the CI run of 67a858d) |
 | wide-line spacing, the project's own script (`make rules`) | no violation on Metal1 to Metal5 (no TopMetal2 drawn) |
 | extraction | 6780 fF of wiring capacitance, from an extraction before the chopo and chopob ports were added; not measured again |
 | fault pair_a_well_to_vdd | caught by LVS |
 
 core_gain_at_f0 (response deck, code 32, extracted core with schematic bias, DAC and divider) read
--0.79 dB at ss_cold to 0.26 dB across the four corners in the CI run of ed78465, inside -1.5 to
+-0.79 dB at ss_cold to 0.26 dB across the four corners in the CI run of 67a858d, inside -1.5 to
 1.5 dB; signoff still fails the row because bias, DAC and divider have no layout, which is listed
 in signoff/pending with a 'tool:' reason.
 
@@ -106,8 +104,7 @@ Every block is a first cut on transistors, and the core is drawn (layout/core.tc
 its extraction. The comparison is made in the charge domain on a StrongARM, the replica's output
 chopper lags its input chopper through two kit delay cells, the comparator is powered down after
 done, and k is 0.2175 (doc/design_notes.rst, k terms). In the CI run above the circuit calibrates to
-14.74 to 15.08 MHz at three corners and 14.41 to 15.06 MHz over eight mismatch samples; ss_cold was
-not measured there. Not done yet: the crossings (`make crossings`), the 30-sample `make
+14.74 to 15.24 MHz at the four corners and 14.41 to 15.06 MHz over eight mismatch samples. Not done yet: the crossings (`make crossings`), the 30-sample `make
 cal-mismatch`, the Verilog-A model, the logic's bench, reset test and flow, their faults, the
 datasheet, and a CI time within 35 minutes. doc/design_notes.rst records each failure met and its
 cause, and doc/design_review.rst the review of the plan.
