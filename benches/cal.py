@@ -30,6 +30,7 @@ def calibration_deck(env):
         *tb.TRANSIENT,
         ".control",
         "set num_threads=1",
+        tb.TRANSIENT_OPTION,
         "save v(done) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(iref)"
         " v(xdut.pre) v(xdut.repp) v(xdut.repn) v(xdut.strobe) i(vsup)"
         " v(xdut.vcm) v(vrefp) v(xdut.vtp) v(xdut.vtn) v(xdut.chop)",

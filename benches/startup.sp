@@ -39,9 +39,11 @@ rrst rsts rst_n 100
 
 .control
 set num_threads=1
+* reltol 1e-3 and a 1 ns step limit, as the cal and tone transients (benches/testbench.py)
+option reltol=1e-3
 save v(done) v(xdut.strobe) v(xdut.vcm) v(xdut.vcmr) v(outp) v(outn)
 + v(xdut.n2p) v(xdut.n2n) v(xdut.repp) v(xdut.repn)
-tran 0.1n 2.2u 0 0.5n
+tran 0.1n 2.2u 0 1n
 
 let node1 = (v(outp) + v(outn)) / 2 - v(xdut.vcm)
 let node2 = (v(xdut.n2p) + v(xdut.n2n)) / 2 - v(xdut.vcm)

@@ -91,7 +91,14 @@ def code_sources(vdd, code):
 # klu takes a third off the transients on the extracted core; the default solver stays
 # for .noise, which klu breaks
 TRANSIENT = [".option klu"]
-MAX_STEP = "0.5n"
+# the long transients run at reltol 1e-3 (the configuration's 1e-4 stays for the short
+# benches) and a 1 ns step limit: cal at tt on the extracted core (signoff sim, e3ffc83) then
+# took 401 s of transient in place of 745 s, with the same code and f0, and start error,
+# window error and chop loss within 0.03 mV, 0.005% and 0.01% of the run at 1e-4 and 0.5 ns.
+# A control-section option is used because a second .option card does not replace the
+# configuration's reltol.
+TRANSIENT_OPTION = "option reltol=1e-3"
+MAX_STEP = "1n"
 
 
 def logic_sources(vdd):

@@ -24,6 +24,7 @@ def tone_deck(env, stop):
         *tb.TRANSIENT,
         ".control",
         "set num_threads=1",
+        tb.TRANSIENT_OPTION,
         "save v(done) v(inp) v(inn) v(outp) v(outn) v(iref)",
         f"tran 0.1n {stop} 0 {tb.MAX_STEP}",
         f"meas tran iref_v find v(iref) at={tb.IREF_AT}",
