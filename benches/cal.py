@@ -16,7 +16,7 @@ def response(env, code):
     return values, fit
 
 
-def calibration_deck(env):
+def calibration_deck(env, settings):
     vdd = env["vdd"]
     half = vdd / 2
     bits = range(1, 7)
@@ -29,12 +29,11 @@ def calibration_deck(env):
         *tb.logic_sources(vdd),
         *tb.TRANSIENT,
         ".control",
-        "set num_threads=1",
-        tb.TRANSIENT_OPTION,
+        *tb.transient_control(settings),
         "save v(done) v(range_err) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(iref)"
         " v(xdut.pre) v(xdut.repp) v(xdut.repn) v(xdut.strobe) i(vsup)"
         " v(xdut.vcm) v(vrefp) v(xdut.vtp) v(xdut.vtn) v(xdut.chop)",
-        f"tran 0.1n {STOP} 0 {tb.MAX_STEP}",
+        tb.transient_line(settings, STOP),
         f"meas tran iref_v find v(iref) at={tb.IREF_AT}",
         f"meas tran t_done when v(done)={half} rise=1",
         "let repd = v(xdut.repp) - v(xdut.repn)",
@@ -93,17 +92,17 @@ def main():
 
     before, fit_before = response(env, RESET_CODE)
 
-    values = tb.run(env, "calibration", calibration_deck(env))
+    values, fallbacks = tb.run_transient(env, "calibration", lambda settings: calibration_deck(env, settings))
     tb.need(values, ["iref_v", "t_done", "supply_a", "start6_v", "ktap_strobe6"]
             + [f"chop_{point}{bit}" for point in CHOP_POINTS for bit in range(1, 7)], "calibration")
     code = tb.code_of(values, env["vdd"])
 
     after, fit_after = response(env, code)
 
-    # one mismatch sample must reach all three runs unchanged: the two operating points agree
-    # to a microvolt, the transient's settled value to tb.IREF_TOLERANCE
+    # one mismatch sample must reach all three runs unchanged: the two operating points and the
+    # transient's settled value agree to one printed count (tb.IREF_TOLERANCE)
     device = [before["iref_v"], values["iref_v"], after["iref_v"]]
-    if abs(before["iref_v"] - after["iref_v"]) > 1e-6 or abs(values["iref_v"] - before["iref_v"]) > tb.IREF_TOLERANCE:
+    if max(device) - min(device) > tb.IREF_TOLERANCE:
         tb.fail(f"the iref diode differs between runs ({device}), so the runs saw different samples")
 
     print(f"iref_diode_v = {device[0]:.6f}")
@@ -127,6 +126,7 @@ def main():
     print(f"chop_loss_worst_pct = {chop_worst:.3f}")
     for name in ("vcm", "vrefp", "ktap"):
         print(f"{name}_drift_mv = {drift_mv(values, name):.3f}")
+    print(f"transient_fallbacks = {fallbacks}")
     print(f"replica_cm_after_done_v = {(values['rep_cm'] + values['rep_cmn']) / 2:.4f}")
 
 

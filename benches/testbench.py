@@ -26,6 +26,10 @@ class BenchError(Exception):
     pass
 
 
+class TimestepError(BenchError):
+    pass
+
+
 def environment():
     needed = ["SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "SIGNOFF_CORNER"]
     missing = [name for name in needed if not os.environ.get(name)]
@@ -91,14 +95,36 @@ def code_sources(vdd, code):
 # klu takes a third off the transients on the extracted core; the default solver stays
 # for .noise, which klu breaks
 TRANSIENT = [".option klu"]
-# the long transients run at reltol 1e-3 (the configuration's 1e-4 stays for the short
+# The long transients run first at reltol 1e-3 (the configuration's 1e-4 stays for the short
 # benches) and a 1 ns step limit: cal at tt on the extracted core (signoff sim, e3ffc83) then
 # took 401 s of transient in place of 745 s, with the same code and f0, and start error,
 # window error and chop loss within 0.03 mV, 0.005% and 0.01% of the run at 1e-4 and 0.5 ns.
+# Sample 19 of make cal-mismatch at 8b76d39 stopped there with "timestep too small" just after
+# its first strobe, so a transient that stops that way runs once more at the configuration's
+# reltol and 0.5 ns, the settings of every earlier run, and the bench prints how many did.
 # A control-section option is used because a second .option card does not replace the
 # configuration's reltol.
-TRANSIENT_OPTION = "option reltol=1e-3"
-MAX_STEP = "1n"
+FAST = ("option reltol=1e-3", "1n")
+FALLBACK = (None, "0.5n")
+
+
+def transient_control(settings):
+    option, _ = settings
+    return ["set num_threads=1"] + ([option] if option else [])
+
+
+def transient_line(settings, stop):
+    return f"tran 0.1n {stop} 0 {settings[1]}"
+
+
+def run_transient(env, name, build):
+    """Runs the deck build(FAST); if ngspice stops it with "timestep too small", runs
+    build(FALLBACK) under another name. Returns the values and the number of fallbacks."""
+    try:
+        return run(env, name, build(FAST)), 0
+    except TimestepError as error:
+        print(f"note: {error}; run again at reltol 1e-4 and a 0.5 ns step", file=sys.stderr)
+        return run(env, f"{name}_fallback", build(FALLBACK)), 1
 
 
 def logic_sources(vdd):
@@ -136,12 +162,18 @@ def run(env, name, lines):
     with open(log, "w") as out, open(errors, "w") as err:
         done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, stdout=out, stderr=err)
     text = log.read_text(errors="replace")
+    lines_out = (text + "\n" + errors.read_text(errors="replace")).splitlines()
+    # a transient stopped by the step control ends the run with exit 1 and failed measures;
+    # the stop itself is named so that run_transient can tell it apart
+    stops = [line for line in lines_out if re.search(r"(?i)timestep too small", line)]
+    if stops:
+        raise TimestepError(f"{deck.name}: {stops[0].strip()} (see {log} and {errors})")
     if done.returncode != 0:
         raise BenchError(f"ngspice {deck.name} exited {done.returncode}, see {log} and {errors}")
     # a singular matrix inside gmin or source stepping is a step that ngspice retries; an
     # operating point that fails at last ends in an error line, which stays fatal
-    bad = [line for line in (text + "\n" + errors.read_text(errors="replace")).splitlines()
-           if re.search(r"(?i)^\s*error|meas.*failed|failed!|timestep too small|no such|aborted", line)]
+    bad = [line for line in lines_out
+           if re.search(r"(?i)^\s*error|meas.*failed|failed!|no such|aborted", line)]
     if bad:
         raise BenchError(f"{deck.name}: {bad[0].strip()} (see {log} and {errors})")
     values = {}
@@ -191,10 +223,12 @@ def code_of(values, vdd):
     return sum((bit > vdd / 2) << i for i, bit in enumerate(bits))
 
 
-# the iref diode's voltage just before the reset release, settled after the ramp; a run of
-# another mismatch sample moves it by about a millivolt
+# the iref diode's voltage just before the reset release, settled after the ramp. ngspice
+# prints it to six digits, a microvolt at 0.3 to 0.45 V, so two runs of one sample can read
+# one count apart (sample 10 of make cal-mismatch at 8b76d39: 0.383302 and 0.383303). The 31
+# samples of that run spread over 2.8 mV, the closest two 31 uV apart.
 IREF_AT = RELEASE - 1e-9
-IREF_TOLERANCE = 1e-4
+IREF_TOLERANCE = 1.5e-6
 
 
 def cycles_of(t_done):

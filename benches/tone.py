@@ -13,7 +13,7 @@ LATEST_DONE = tb.RELEASE + 1.35e-6
 SETTLE = 0.4e-6
 
 
-def tone_deck(env, stop):
+def tone_deck(env, stop, settings):
     vdd = env["vdd"]
     return [
         "firgmcal calibration and 15 mhz tone",
@@ -23,10 +23,9 @@ def tone_deck(env, stop):
         *tb.logic_sources(vdd),
         *tb.TRANSIENT,
         ".control",
-        "set num_threads=1",
-        tb.TRANSIENT_OPTION,
+        *tb.transient_control(settings),
         "save v(done) v(inp) v(inn) v(outp) v(outn) v(iref)",
-        f"tran 0.1n {stop} 0 {tb.MAX_STEP}",
+        tb.transient_line(settings, stop),
         f"meas tran iref_v find v(iref) at={tb.IREF_AT}",
         f"meas tran t_done when v(done)={vdd / 2} rise=1",
         "let vin = v(inp) - v(inn)",
@@ -45,7 +44,7 @@ def main():
     env = tb.environment()
     stop = LATEST_DONE + SETTLE + CYCLES / FREQUENCY
 
-    values = tb.run(env, "tone", tone_deck(env, stop))
+    values, fallbacks = tb.run_transient(env, "tone", lambda settings: tone_deck(env, stop, settings))
     tb.need(values, ["iref_v", "t_done"], "tone")
     if values["t_done"] > LATEST_DONE:
         tb.fail(f"done rose at {values['t_done'] * 1e9:.1f} ns, after the tone window had begun")
@@ -57,6 +56,7 @@ def main():
     print(f"iref_diode_v = {values['iref_v']:.6f}")
     print(f"gain_db = {20 * math.log10(output.amplitude / source.amplitude):.4f}")
     print(f"hd3_dbc = {output.hd3_dbc:.3f}")
+    print(f"transient_fallbacks = {fallbacks}")
     print(f"input_vpp_mv = {2e3 * source.amplitude:.2f}")
 
 

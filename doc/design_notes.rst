@@ -841,6 +841,34 @@ CI time
    transient. The CI run of 67a858d, with no lost deck, took 56 minutes (3382 s) and 342 CPU
    minutes (cal 211, tone 72, startup 55): still not met.
 
-Not run in this cut
-   ``make crossings`` and the 30-sample ``make cal-mismatch`` were not run, and no figure of them
-   exists; crossings stays in signoff/pending.
+Crossings of the ranges
+   ``make crossings`` at commit 8b76d39 (crossings/firgmcal_crossings.toml, run once outside CI,
+   extracted core, the other blocks schematic) gave SIGNOFF PASS with every row met. ss at 1.14 V
+   and 0 C is the ss_cold corner of signoff/firgmcal.toml and was not repeated.
+
+   ========================  ==============  ==============  ==============
+   figure                    ff_hot_low      ss_bcs          ff_wcs
+                             ff 1.14 V 85 C  ss 1.14 V 85 C  ff 1.26 V 0 C
+                                             passives bcs    passives wcs
+   ========================  ==============  ==============  ==============
+   gm.gain_db                48.81           49.26           53.52
+   cmfb.pm_deg               54.2            55.3            61.3
+   dac.span                  3.74            3.72            3.76
+   comp.trip_error_pct       0.37            0.28            0.46
+   cal.f0_mhz                14.75           15.06           14.99
+   cal.f0_uncal_mhz          15.64           14.55           16.07
+   cal.code                  26              36              25
+   cal.q                     3.40            3.34            2.70
+   cal.gain_db               1.04            0.88            -0.76
+   cal.power_mw              1.028           1.148           1.124
+   cal.start_error_mv        6.7             5.1             4.9
+   cal.chop_loss_pct         -2.29           -3.03           -1.68
+   ========================  ==============  ==============  ==============
+
+   The thinnest margins are the gain at ff_hot_low (48.81 dB against at least 48) and the
+   comparator's trip at ff_wcs (0.46% against 0.5%). At ff_wcs six of the cmfb bench's twelve
+   operating points failed gmin and source stepping and converged through ngspice's transient
+   operating point, which signoff notes; the margin read there was not checked another way. The chop
+   loss is largest at ss_bcs (3.0% of the step, 4.1% in its worst window), where the calibrated
+   f0 still lands at 15.06 MHz.
+
