@@ -5,12 +5,16 @@ import testbench as tb
 
 FREQUENCY = 15e6
 PEAK = 0.05
-CYCLES = 6
+# five whole periods for the FFT of the fundamental and the third harmonic
+CYCLES = 5
 
-# done is due 52 cycles after the reset release (1.31 us after it); the filter's envelope
-# settles with 2Q/w0 = 64 ns, so 0.4 us after done leaves 0.2% of the last code step
+# done rises on the 52nd clock edge after the reset release, 1.288 us after it in the CI run
+# of 5e4bae5 at all four corners; the window opens at LATEST_DONE + SETTLE, at least 0.36 us
+# after done, and the filter's envelope settles with 2Q/w0 = 64 ns, which leaves 0.4% of the
+# last code step. The window was 6 periods from 0.4 us after LATEST_DONE before, which took
+# 600 to 654 CPU seconds a corner.
 LATEST_DONE = tb.RELEASE + 1.35e-6
-SETTLE = 0.4e-6
+SETTLE = 0.3e-6
 
 
 def tone_deck(env, stop, settings):

@@ -792,6 +792,12 @@ DAC range on the extracted core
    which gives codes 15, 29 and 59 at ff_cold, tt and ss_hot in run r1 (k 0.2122), and a span of
    3.74 (dac bench, tt).
 
+   The larger current at code 63 costs the slices' gain there: the gm deck read 49.2 dB at code 63
+   at ss_hot in the CI run of 67a858d, above the 48 dB of gm_gain but under the 51 dB that the
+   review asked for at that code and corner (R6), which the iref/20 unit had met (51.3 dB). Not
+   met in this cut. ss_hot calibrates to code 55 in that run, so the figure at 63 bounds the
+   gain at the calibrated code from below.
+
 k terms
    The calibration sets the code at which the replica's step over the window reaches Vref, so any
    term that shortens the step raises f0 by as much. Measured terms, with the run that measured each:
@@ -840,6 +846,45 @@ CI time
    cores. Not met in this cut; the start from power-up added about 150 s to every calibration
    transient. The CI run of 67a858d, with no lost deck, took 56 minutes (3382 s) and 342 CPU
    minutes (cal 211, tone 72, startup 55): still not met.
+
+Thirty mismatch samples
+   ``make cal-mismatch`` at commit 8b76d39 (``signoff sim signoff/firgmcal.toml cal --corner tt
+   --samples 30 -j 8``, extracted core, the other blocks schematic, seeds 1 to 30) gave a figure
+   for 28 of the 30 samples, every one inside 14.25 to 15.75 MHz: 14.41 to 15.72 MHz, mean 14.83
+   MHz, standard deviation 0.30 MHz (2.0%), codes 23 to 33 (mean 26.8, deviation 2.2 codes), with
+   the nominal tt run at 14.88 MHz, code 27.
+   Sample 12 read 15.72 MHz at code 33, 0.03 MHz inside the upper limit; sample 1 read the lowest,
+   14.41 MHz at code 23. Which share of the spread comes from the comparator's offset and which
+   from the replica's slices against the filter's was not measured apart.
+
+   Two runs gave no figure, and each led to a change in the benches:
+
+   - Sample 10 stopped at the bench's own check that its three runs saw one sample: the iref
+     diode read 0.383302, 0.383302 and 0.383303 V against a tolerance of one microvolt, which is
+     one count of the six digits that ngspice prints. The check now allows one count (1.5 uV) for
+     all three runs; the 31 runs spread over 2.8 mV, the closest two 31 uV apart. The transient's
+     tolerance was 0.1 mV before and is tighter now. Sample 10, run again with the changed check
+     in a copy of its run folder (same header and extracted netlist, bench started by hand with
+     the SIGNOFF variables set): 15.01 MHz, code 27.
+   - Sample 19's calibration transient stopped with "timestep too small" at 865.7 ns, 2.8 ns after
+     its first strobe, at reltol 1e-3 and a 1 ns step limit. The same deck ran through at reltol
+     1e-4 with 1 ns (688 s) and at reltol 1e-3 with 0.5 ns (458 s), by hand. A cal or tone
+     transient that stops on the step control now runs once more at reltol 1e-4 and 0.5 ns, the
+     settings of every earlier run, and the bench prints transient_fallbacks;
+     tests/test_testbench.py covers that path and how a run is judged. The start-up deck, which
+     has no such fallback, keeps the 0.5 ns limit at reltol 1e-3. Sample 19, run again with the
+     bench of commit 5e4bae5 in a copy of its run folder, stopped the same way and then ran
+     through at the fallback settings: 15.10 MHz, code 29, transient_fallbacks = 1.
+
+   With those two, all 30 samples lie inside: 14.41 to 15.72 MHz, mean 14.85 MHz, standard
+   deviation 0.30 MHz, codes 23 to 33. Over the 30 samples f0 rises as chop_loss_pct falls
+   (correlation -0.71, 0.10 MHz per percent; the figure spreads from -7.0% at sample 12, the
+   highest f0, to +2.7%, against -1.5% in the nominal run). Under mismatch that figure mixes the
+   charge lost at the chop edge with the change of slope that the replica's own offset makes when
+   the chopper reverses it, so it is not a clean measure of the loss there; it was not traced
+   further, and it is the first place to look for the spread. The precharge start error stayed
+   within the 10 mV asked for (R3, R13) in 28 of the 30 samples; sample 12 read 11.9 mV and sample 19
+   11.0 mV (its fallback run), against 5.1 mV in the nominal run.
 
 Crossings of the ranges
    ``make crossings`` at commit 8b76d39 (crossings/firgmcal_crossings.toml, run once outside CI,

@@ -162,6 +162,8 @@ by reading. No limit was eased.
      - costs margin on the extracted core
      - The DAC's largest current is set by the corners' calibrated codes on the extracted core (unit
        iref/16 on a base of 22 units), and the CMFB steers 1.5 units of 5.5 rather than 2 of 5.5.
+       The gain at code 63 at ss_hot reads 49.2 dB, under the 51 dB asked for (open, design notes,
+       DAC range on the extracted core).
      - gm_gain and cmfb_phase_margin at every corner, cmfb on the core
    * - R7
      - The estimated wire loads sat inside the core's netlist, which LVS would refuse.
