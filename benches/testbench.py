@@ -201,11 +201,6 @@ def ac_deck(env, code, load_farad=10e-15):
         *code_sources(vdd, code),
         ".control",
         "set num_threads=1",
-        # reltol 1e-3, as the long transients: at tt the operating point then converged by gmin
-        # stepping alone, in 32 s against 76 s (at tt sample 1 it still took source stepping,
-        # 115 s against 118 s), while the fitted f0 and Q moved by under 2e-7 of their values
-        # and the gain by under 1e-5 dB (hand runs of the ac32 deck of the CI run of 5e4bae5)
-        "option reltol=1e-3",
         # when gmin and source stepping fail (the extracted core at ss_cold), the operating
         # point comes from 2 us of transient in 1 ns steps from zero node voltages
         "optran 1 1 1 1n 2u 0",

@@ -847,6 +847,25 @@ CI time
    transient. The CI run of 67a858d, with no lost deck, took 56 minutes (3382 s) and 342 CPU
    minutes (cal 211, tone 72, startup 55): still not met.
 
+   The long transients now run at reltol 1e-3 (commit 8b76d39; runs in the benches' comments):
+   ``signoff sim ... cal --corner tt --samples 0`` on the extracted core took 745 s of transient
+   at reltol 1e-4 and 0.5 ns, 676 s at 1e-4 and 1 ns, 429 s at 1e-3 and 0.5 ns, 401 s at 1e-3
+   and 1 ns and 385 s at 1e-3 and 2 ns, all with code 27 and f0 14.8764 MHz; 1e-3 and 1 ns was
+   taken, with the fallback of "Thirty mismatch samples" below. The clean-clone CI run of
+   5e4bae5 then took 37.1 minutes in all (2224 s; spec group of firgmcal 2075 s) and 202 CPU
+   minutes (cal 127, tone 41, startup 31), while one hand calibration run shared the machine for
+   about 15 of those minutes. tone still took 600 to 654 CPU seconds a corner. signoff started
+   the cal and tone runs first and the start-up decks last, so the start-up run of ff_cold (about
+   460 s) ended the group.
+
+   The tone window is now five periods from 0.3 us after the latest done, in place of six from
+   0.4 us (commit c8876ed): ``signoff sim ... tone --corner ff_cold --samples 0`` took 470 s with
+   the same gain (0.6874 dB) and hd3 -79.19 dBc against -79.37. reltol 1e-3 was also tried on the
+   response decks (hand runs and ``signoff sim ... cal --corner ss_cold``): at tt the operating
+   point took 32 s in place of 76 s, but at ss_cold the deck at code 32 fell to the transient
+   operating point (420 s in place of 41 s) while the one at code 37 left it (55 s in place of
+   412 s), and f0 moved by 1e-4 of its value, so the response decks keep reltol 1e-4.
+
 Thirty mismatch samples
    ``make cal-mismatch`` at commit 8b76d39 (``signoff sim signoff/firgmcal.toml cal --corner tt
    --samples 30 -j 8``, extracted core, the other blocks schematic, seeds 1 to 30) gave a figure
