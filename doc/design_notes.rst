@@ -866,6 +866,11 @@ CI time
    operating point (420 s in place of 41 s) while the one at code 37 left it (55 s in place of
    412 s), and f0 moved by 1e-4 of its value, so the response decks keep reltol 1e-4.
 
+   The clean-clone CI run of 68691e8, with nothing else on the machine, took 33.2 minutes in all
+   (1991 s; spec group of firgmcal 1863 s) and 177 CPU minutes (cal 113, tone 32, startup 29);
+   tone took 456 to 508 CPU seconds a corner, and no transient fell back. Met in that run, with
+   1.8 minutes to spare.
+
 Thirty mismatch samples
    ``make cal-mismatch`` at commit 8b76d39 (``signoff sim signoff/firgmcal.toml cal --corner tt
    --samples 30 -j 8``, extracted core, the other blocks schematic, seeds 1 to 30) gave a figure

@@ -184,8 +184,9 @@ by reading. No limit was eased.
    * - R10
      - The tone transient took 12 to 13 CPU-minutes a corner.
      - costs CI time
-     - The transient ends six periods of the tone after a 0.4 us settling past done, on a 0.5 ns
-       largest step with the klu solver.
+     - The transient ends five periods of the tone after a 0.3 us settling past the latest done,
+       at reltol 1e-3 with a 1 ns largest step and the klu solver, and runs again at reltol 1e-4
+       and 0.5 ns only if ngspice stops it with "timestep too small".
      - the CPU time of every bench from the whole run, in the README
    * - R11
      - A static preamplifier would lag the replica's 8 mV/ns ramp by 3 to 6 ns, so f0 would read 6 to

@@ -24,20 +24,20 @@ It is meant to need no production trim.
 
 ## Results
 
-Figures from the CI run of commit 67a858d (`.ci/run` on a clean clone with an empty HOME). Every
+Figures from the CI run of commit 68691e8 (`.ci/run` on a clean clone with an empty HOME). Every
 bench that holds the core simulates its extracted netlist; bias, DAC, divider, comparator and the
 kit cells are schematics. No figure comes from a model. A row not met or not measured is listed, with
 its reason, in signoff/pending.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| main_corners, tone.gain_db (dB) | -1.5 to 1.5 | -0.05 | -0.63 | -0.93 | 0.71 | met |
+| main_corners, tone.gain_db (dB) | -1.5 to 1.5 | -0.06 | -0.64 | -0.93 | 0.69 | met |
 | f0_calibrated, cal.f0_mhz (MHz) | 14.25 to 15.75 | 14.88 | 15.08 | 15.24 | 14.74 | met |
 | cal_code, cal.code | 1 to 62 | 27 | 55 | 37 | 13 | met |
 | cal_cycles, cal.cycles | at most 100 | 52 | 52 | 52 | 52 | met |
 | q_calibrated, cal.q | 2.4 to 3.6 | 2.97 | 2.77 | 2.66 | 3.27 | met |
 | gain_at_f0, cal.gain_db (dB) | -1.5 to 1.5 | -0.04 | -0.63 | -0.90 | 0.75 | met |
-| hd3, tone.hd3_dbc (dBc) | at most -35 | -91.6 | -74.7 | -98.4 | -79.0 | met |
+| hd3, tone.hd3_dbc (dBc) | at most -35 | -91.4 | -74.6 | -98.2 | -79.2 | met |
 | power_typical, cal.power_mw (mW) | at most 1.2 | 1.068 | | | | met |
 | gm_gain, gm.gain_db (dB), worst | at least 48 | | 49.2 | | | met |
 | dac_span, dac.span, worst | at least 2.8 | | 3.72 | | | met |
@@ -57,18 +57,20 @@ From the same run, summed from ngspice's analysis time in every run folder by be
 
 | bench | runs | CPU minutes |
 |---|---|---|
-| cal | 12 | 211.1 |
-| tone | 4 | 71.7 |
-| startup | 4 | 55.4 |
-| cmfb | 4 | 3.2 |
-| dac | 4 | 0.7 |
+| cal | 12 | 113.0 |
+| tone | 4 | 31.8 |
+| startup | 4 | 28.5 |
+| cmfb | 4 | 2.8 |
+| dac | 4 | 0.6 |
 | comp | 30 | 0.3 |
 | gm | 4 | 0.05 |
-| total | | 342.4 |
+| total | | 177.0 |
 
-The spec group of firgmcal took 56 minutes of wall time on 8 cores (3382 s), over the 35 minutes
-allowed. The tone transient takes about 18 CPU minutes a corner on the extracted core, over the 10
-of R10.
+The whole of `.ci/run` took 33.2 minutes of wall time on 8 cores (1991 s), the spec group of
+firgmcal 31.1 minutes (1863 s). tone took 456 to 508 CPU seconds a corner. The cal, tone and
+start-up transients run at reltol 1e-3 with a 1 ns (start-up 0.5 ns) largest step; a cal or tone
+transient that ngspice stops with "timestep too small" runs once more at reltol 1e-4 and 0.5 ns,
+and the bench prints transient_fallbacks (0 in all 16 runs of this one).
 
 ## Drawn core
 
@@ -78,7 +80,7 @@ replica's slices), between two edges of shorted dummy devices that LVS drops. Ea
 CMFB, its two input pairs as common-centroid quads in wells tied to their common sources, and bias and
 supply lines that run through to the next slice. The node buses run below the row, and below them
 stand the integrating capacitors (the replica's between node 2's), the three sampling networks and
-the replica's switches. The drawn area is 0.103 mm2 (core.area_um2 = 103070 in the CI run of 67a858d).
+the replica's switches. The drawn area is 0.103 mm2 (core.area_um2 = 103070 in the CI run of 68691e8).
 
 Figures from `signoff run signoff/firgmcal_core.toml --only drc,lvs,pex,faults` and from `signoff sim
 signoff/firgmcal_core.toml response --corner CORNER`, on the extracted core and, with --schematic, on
@@ -87,14 +89,14 @@ its schematic. Bias, DAC and divider are schematics in both.
 | check | result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS against build/lvs/core.spice | match (CI run of 67a858d) |
-| LU.b, the project's own script (`make rules`) | no violation, 188 N+ areas in p-well and 12 ties (`make test` in the CI run of 67a858d) |
+| LVS against build/lvs/core.spice | match (CI run of 68691e8) |
+| LU.b, the project's own script (`make rules`) | no violation, 188 N+ areas in p-well and 12 ties (`make test` in the CI run of 68691e8) |
 | wide-line spacing, the project's own script (`make rules`) | no violation on Metal1 to Metal5 (no TopMetal2 drawn) |
 | extraction | 6780 fF of wiring capacitance, from an extraction before the chopo and chopob ports were added; not measured again |
 | fault pair_a_well_to_vdd | caught by LVS |
 
 core_gain_at_f0 (response deck, code 32, extracted core with schematic bias, DAC and divider) read
--0.79 dB at ss_cold to 0.26 dB across the four corners in the CI run of 67a858d, inside -1.5 to
+-0.79 dB at ss_cold to 0.26 dB across the four corners in the CI run of 68691e8, inside -1.5 to
 1.5 dB; signoff still fails the row because bias, DAC and divider have no layout, which is listed
 in signoff/pending with a 'tool:' reason.
 
@@ -104,9 +106,20 @@ Every block is a first cut on transistors, and the core is drawn (layout/core.tc
 its extraction. The comparison is made in the charge domain on a StrongARM, the replica's output
 chopper lags its input chopper through two kit delay cells, the comparator is powered down after
 done, and k is 0.2175 (doc/design_notes.rst, k terms). In the CI run above the circuit calibrates to
-14.74 to 15.24 MHz at the four corners and 14.41 to 15.06 MHz over eight mismatch samples. Not done yet: the crossings (`make crossings`), the 30-sample `make
-cal-mismatch`, the Verilog-A model, the logic's bench, reset test and flow, their faults, the
-datasheet, and a CI time within 35 minutes. doc/design_notes.rst records each failure met and its
+14.74 to 15.24 MHz at the four corners and 14.41 to 15.06 MHz over eight mismatch samples.
+
+Run once outside CI and recorded in doc/design_notes.rst: `make crossings` at commit 8b76d39 (ff at
+1.14 V and 85 C, ss with the passives' bcs corner, ff with their wcs corner, each block's shortest
+bench and cal; every row met, f0 14.75 to 15.06 MHz) and `make cal-mismatch` at 8b76d39 (30
+samples, all inside 14.25 to 15.75 MHz: 14.41 to 15.72 MHz, standard deviation 0.30 MHz; samples
+10 and 19 stopped there at a bench check and at a timestep stop, and were run again by hand after
+the benches were mended, as the notes say).
+
+Known misses: the slices' gain at code 63 at ss_hot is 49.2 dB, above the 48 dB of gm_gain but under
+the 51 dB the review asked for; the precharge start error exceeded 10 mV in 2 of the 30 mismatch
+samples (11.9 and 11.0 mV); startup_common_mode is met with 0.2 mV to spare at tt (24.8 mV against
+25). Not built yet: the Verilog-A model, the logic's bench, reset test and flow, their faults and
+the datasheet, all in signoff/pending. doc/design_notes.rst records each failure met and its
 cause, and doc/design_review.rst the review of the plan.
 
 ## Ports
@@ -166,7 +179,7 @@ doc/core_layout.png from the GDS.
 | rtl/ | cal_logic, the SAR sequencer, and its one-vector wrapper for d_cosim |
 | benches/ | signoff benches (decks and command benches), the measurement code and the CPU-time report |
 | layout/rules/ | the project's own measure of LU.b and the wide-line spacing rules (`make rules` on build/layout/core.gds) |
-| tests/ | pytest tests of the measurement code, the layout rule scripts and the sequencer in ngspice, and the planted faults |
+| tests/ | pytest tests of the measurement code, the bench runner, the layout rule scripts and the sequencer in ngspice, and the planted faults |
 | signoff/ | the signoff configurations (the whole circuit and the drawn core), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings of the ranges, run once outside CI by `make crossings` |
 | doc/ | design review, design notes |
