@@ -3,6 +3,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from typing import NamedTuple
 
 ROOT = Path(__file__).resolve().parent.parent
 LEVELS = ["firgmcal"]
@@ -104,17 +105,21 @@ TRANSIENT = [".option klu"]
 # reltol and 0.5 ns, the settings of every earlier run, and the bench prints how many did.
 # A control-section option is used because a second .option card does not replace the
 # configuration's reltol.
-FAST = ("option reltol=1e-3", "1n")
-FALLBACK = (None, "0.5n")
+class Settings(NamedTuple):
+    option: str | None
+    max_step: str
+
+
+FAST = Settings("option reltol=1e-3", "1n")
+FALLBACK = Settings(None, "0.5n")
 
 
 def transient_control(settings):
-    option, _ = settings
-    return ["set num_threads=1"] + ([option] if option else [])
+    return ["set num_threads=1"] + ([settings.option] if settings.option else [])
 
 
 def transient_line(settings, stop):
-    return f"tran 0.1n {stop} 0 {settings[1]}"
+    return f"tran 0.1n {stop} 0 {settings.max_step}"
 
 
 def run_transient(env, name, build):

@@ -792,8 +792,8 @@ DAC range on the extracted core
    which gives codes 15, 29 and 59 at ff_cold, tt and ss_hot in run r1 (k 0.2122), and a span of
    3.74 (dac bench, tt).
 
-   The larger current at code 63 costs the slices' gain there: the gm deck read 49.2 dB at code 63
-   at ss_hot in the CI run of 67a858d, above the 48 dB of gm_gain but under the 51 dB that the
+   The larger current at code 63 costs the slices' gain there: the gm deck (one slice, schematic)
+   read 49.2 dB at code 63 at ss_hot in the CI runs of 67a858d and 68691e8, above the 48 dB of gm_gain but under the 51 dB that the
    review asked for at that code and corner (R6), which the iref/20 unit had met (51.3 dB). Not
    met in this cut. ss_hot calibrates to code 55 in that run, so the figure at 63 bounds the
    gain at the calibrated code from below.

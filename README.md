@@ -26,7 +26,7 @@ It is meant to need no production trim.
 
 Figures from the CI run of commit 68691e8 (`.ci/run` on a clean clone with an empty HOME). Every
 bench that holds the core simulates its extracted netlist; bias, DAC, divider, comparator and the
-kit cells are schematics. No figure comes from a model. A row not met or not measured is listed, with
+kit cells are schematics, and the gm bench (gm_gain) simulates one slice from its schematic. No figure comes from a model. A row not met or not measured is listed, with
 its reason, in signoff/pending.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
@@ -110,15 +110,17 @@ done, and k is 0.2175 (doc/design_notes.rst, k terms). In the CI run above the c
 
 Run once outside CI and recorded in doc/design_notes.rst: `make crossings` at commit 8b76d39 (ff at
 1.14 V and 85 C, ss with the passives' bcs corner, ff with their wcs corner, each block's shortest
-bench and cal; every row met, f0 14.75 to 15.06 MHz) and `make cal-mismatch` at 8b76d39 (30
+bench and cal on the extracted core with the other blocks schematic; every row met, f0 14.75 to
+15.06 MHz) and `make cal-mismatch` at 8b76d39 (extracted core, 30
 samples, all inside 14.25 to 15.75 MHz: 14.41 to 15.72 MHz, standard deviation 0.30 MHz; samples
 10 and 19 stopped there at a bench check and at a timestep stop, and were run again by hand after
 the benches were mended, as the notes say).
 
-Known misses: the slices' gain at code 63 at ss_hot is 49.2 dB, above the 48 dB of gm_gain but under
-the 51 dB the review asked for; the precharge start error exceeded 10 mV in 2 of the 30 mismatch
-samples (11.9 and 11.0 mV); startup_common_mode is met with 0.2 mV to spare at tt (24.8 mV against
-25). Not built yet: the Verilog-A model, the logic's bench, reset test and flow, their faults and
+Known misses: the slices' gain at code 63 at ss_hot is 49.2 dB (slice schematic, CI run above),
+above the 48 dB of gm_gain but under the 51 dB the review asked for; the precharge start error
+exceeded 10 mV in 2 of the 30 mismatch samples of `make cal-mismatch` (11.9 and 11.0 mV, extracted
+core); startup_common_mode is met with 0.2 mV to spare at tt (24.8 mV against 25, extracted core,
+CI run above). Not built yet: the Verilog-A model, the logic's bench, reset test and flow, their faults and
 the datasheet, all in signoff/pending. doc/design_notes.rst records each failure met and its
 cause, and doc/design_review.rst the review of the plan.
 
