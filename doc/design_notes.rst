@@ -869,7 +869,13 @@ CI time
    The clean-clone CI run of 68691e8, with nothing else on the machine, took 33.2 minutes in all
    (1991 s; spec group of firgmcal 1863 s) and 177 CPU minutes (cal 113, tone 32, startup 29);
    tone took 456 to 508 CPU seconds a corner, and no transient fell back. Met in that run, with
-   1.8 minutes to spare.
+   1.8 minutes to spare. The clean-clone CI run of 5699b4b, with the same benches (the transient
+   settings only restated as a named tuple) and again nothing else on the machine, gave the same
+   figures but took 38.1 minutes (2285 s; spec group 2141 s) and 207 CPU minutes (cal 133, tone
+   40, startup 31), tone 564 to 637 CPU seconds a corner. The CPU time of one run varies by about
+   a fifth here, so the limit is not met with margin. Not done in this cut: a larger cut, for
+   which the next candidates are the clock edges before the reset release (about a quarter of
+   each calibration transient) and the response decks' operating points (30 to 420 s each).
 
 Thirty mismatch samples
    ``make cal-mismatch`` at commit 8b76d39 (``signoff sim signoff/firgmcal.toml cal --corner tt

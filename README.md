@@ -72,6 +72,13 @@ start-up transients run at reltol 1e-3 with a 1 ns (start-up 0.5 ns) largest ste
 transient that ngspice stops with "timestep too small" runs once more at reltol 1e-4 and 0.5 ns,
 and the bench prints transient_fallbacks (0 in all 16 runs of this one).
 
+The CI run of commit 5699b4b, whose benches differ from 68691e8 only in how the transient settings
+are written, gave the same figures to the last printed digit but took 38.1 minutes (2285 s; spec
+group 2141 s) and 207 CPU minutes (cal 133, tone 40, startup 31), with tone at 564 to 637 CPU
+seconds a corner. The same runs vary by about a fifth in CPU time on this machine, so the 35
+minutes of wall time and the 10 CPU minutes a tone corner of R10 are met in one run and missed in
+the other: not met with margin.
+
 ## Drawn core
 
 layout/core.tcl draws the core from the kit's device generators. The slices stand in one row in one
