@@ -9,11 +9,11 @@ CHOP_POINTS = {"far": -18e-9, "near": -3e-9, "after": 5e-9}
 
 
 def response(env, code):
-    values = tb.run(env, f"ac{code}", tb.ac_deck(env, code))
+    values, fallbacks = tb.run_ac(env, code)
     tb.need(values, ["iref_v", "ac_points"], f"ac{code}")
     table = measure.read_table(env["dir"] / f"ac{code}.dat", ["frequency", "h"])
     fit = measure.fit_bandpass(table["frequency"].real, table["h"])
-    return values, fit
+    return values, fit, fallbacks
 
 
 def calibration_deck(env, settings):
@@ -90,14 +90,14 @@ def drift_mv(values, name):
 def main():
     env = tb.environment()
 
-    before, fit_before = response(env, RESET_CODE)
+    before, fit_before, op_before = response(env, RESET_CODE)
 
     values, fallbacks = tb.run_transient(env, "calibration", lambda settings: calibration_deck(env, settings))
     tb.need(values, ["iref_v", "t_done", "supply_a", "start6_v", "ktap_strobe6"]
             + [f"chop_{point}{bit}" for point in CHOP_POINTS for bit in range(1, 7)], "calibration")
     code = tb.code_of(values, env["vdd"])
 
-    after, fit_after = response(env, code)
+    after, fit_after, op_after = response(env, code)
 
     # one mismatch sample must reach all three runs unchanged: the two operating points and the
     # transient's settled value agree to one printed count (tb.IREF_TOLERANCE)
@@ -127,6 +127,7 @@ def main():
     for name in ("vcm", "vrefp", "ktap"):
         print(f"{name}_drift_mv = {drift_mv(values, name):.3f}")
     print(f"transient_fallbacks = {fallbacks}")
+    print(f"op_fallbacks = {op_before + op_after}")
     print(f"replica_cm_after_done_v = {(values['rep_cm'] + values['rep_cmn']) / 2:.4f}")
 
 

@@ -122,14 +122,18 @@ def transient_line(settings, stop):
     return f"tran 0.1n {stop} 0 {settings.max_step}"
 
 
-def run_transient(env, name, build):
-    """Runs the deck build(FAST); if ngspice stops it with "timestep too small", runs
-    build(FALLBACK) under another name. Returns the values and the number of fallbacks."""
+def run_with_fallback(env, name, build, first, second, second_text):
+    """Runs the deck build(first); if ngspice stops it with "timestep too small", runs
+    build(second) under another name. Returns the values and the number of fallbacks."""
     try:
-        return run(env, name, build(FAST)), 0
+        return run(env, name, build(first)), 0
     except TimestepError as error:
-        print(f"note: {error}; run again at reltol 1e-4 and a 0.5 ns step", file=sys.stderr)
-        return run(env, f"{name}_fallback", build(FALLBACK)), 1
+        print(f"note: {error}; run again {second_text}", file=sys.stderr)
+        return run(env, f"{name}_fallback", build(second)), 1
+
+
+def run_transient(env, name, build):
+    return run_with_fallback(env, name, build, FAST, FALLBACK, "at reltol 1e-4 and a 0.5 ns step")
 
 
 def logic_sources(vdd):
@@ -196,7 +200,22 @@ def need(values, names, deck):
         raise BenchError(f"{deck} printed no {', '.join(missing)}")
 
 
-def ac_deck(env, code, load_farad=10e-15):
+# ac solves its own operating point, so no op runs before it; keepopinfo keeps that point as
+# op1. gmin and source stepping often fail on the extracted core, so the transient
+# operating point comes first, in 5 ns steps (10 ns stopped at ff_cold); a deck that stops
+# there runs again with the stepping first. doc/design_notes.rst, "CI time", has the runs.
+AC_SOLVER = [".option klu keepopinfo"]
+OP_FAST = "optran 0 0 0 5n 2u 0"
+OP_FALLBACK = "optran 1 1 1 1n 2u 0"
+
+
+def run_ac(env, code):
+    """The response at one code. Returns the values and the number of fallbacks."""
+    return run_with_fallback(env, f"ac{code}", lambda optran: ac_deck(env, code, optran),
+                             OP_FAST, OP_FALLBACK, "with Newton, gmin and source stepping before a transient operating point in 1 ns steps")
+
+
+def ac_deck(env, code, optran, load_farad=10e-15):
     vdd = env["vdd"]
     return [
         f"firgmcal ac response at code {code}",
@@ -204,14 +223,14 @@ def ac_deck(env, code, load_farad=10e-15):
         *supplies(vdd, load_farad),
         *input_sources(),
         *code_sources(vdd, code),
+        *AC_SOLVER,
         ".control",
         "set num_threads=1",
-        # when gmin and source stepping fail (the extracted core at ss_cold), the operating
-        # point comes from 2 us of transient in 1 ns steps from zero node voltages
-        "optran 1 1 1 1n 2u 0",
-        "op",
-        "echo result iref_v $&v(iref)",
+        # the operating point from 2 us of transient from zero node voltages (see AC_SOLVER)
+        optran,
         "ac dec 400 2meg 80meg",
+        # keepopinfo keeps the operating point that ac solved as the plot op1
+        "echo result iref_v $&op1.v(iref)",
         "let h = (v(outp) - v(outn)) / (v(inp) - v(inn))",
         "set wr_singlescale",
         "set wr_vecnames",

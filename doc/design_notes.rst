@@ -834,8 +834,9 @@ Operating point of the response decks
    last response deck (code 37): gmin and source stepping failed and ngspice's default transient
    operating point ran for 24 CPU minutes and failed. With ``optran 1 1 1 1n 2u 0`` before ``op``
    the same deck, run by hand, found the operating point in 154 s, with the iref diode at the
-   value of the run's other decks (0.43984 V). The response decks of the cal bench now carry that
-   line. The calibration transients keep their start from power-up. In the CI run of commit
+   value of the run's other decks (0.43984 V). The response decks of the cal bench carried that
+   line from then on, and since the CI-time work below they take the transient operating point
+   first. The calibration transients keep their start from power-up. In the CI run of commit
    67a858d the ss_cold calibration then completed (15.24 MHz, code 37).
 
 CI time
@@ -873,9 +874,33 @@ CI time
    settings only restated as a named tuple) and again nothing else on the machine, gave the same
    figures but took 38.1 minutes (2285 s; spec group 2141 s) and 207 CPU minutes (cal 133, tone
    40, startup 31), tone 564 to 637 CPU seconds a corner. The CPU time of one run varies by about
-   a fifth here, so the limit is not met with margin. Not done in this cut: a larger cut, for
-   which the next candidates are the clock edges before the reset release (about a quarter of
-   each calibration transient) and the response decks' operating points (30 to 420 s each).
+   a fifth here, so the limit is not met with margin.
+
+   In the CI run of 5699b4b the 24 response decks of the cal bench took 2517 CPU seconds of the 133
+   CPU minutes of cal (29 to 418 s a deck), and a hand run of the tt deck at code 32 with the time printed after
+   its op showed why: 52 s of operating point, then ac solved the operating point again before its
+   12 s sweep. Outside tt gmin and source stepping ran and failed before the transient operating
+   point. A response deck now runs ac alone under klu and keepopinfo, reads the iref diode from the
+   operating point that ac keeps, and takes its operating point from 2 us of transient in 5 ns
+   steps with no stepping before it (benches/testbench.py, AC_SOLVER). By hand on the decks of
+   that run: 19.8 s at tt in place of 70 s, f0 0.002 MHz and gain 0.013 dB from the operating
+   point of gmin stepping, at tt and ss_cold, with 10 ns and 1 ns steps giving the same response
+   to every printed digit. At ff_cold 10 ns steps stopped with "timestep too small" while 5, 2 and
+   1 ns gave one response (21, 35 and 56 s), so 5 ns was taken, and a deck stopped that way runs
+   again with the old stepping first (op_fallbacks, tests/test_testbench.py). ``signoff sim
+   signoff/firgmcal.toml cal --corner ss_cold`` and ``--corner ff_cold`` (``--samples 0``, tree of
+   00aeab8 with this change) then took 18 and 24 s at ss_cold (42 and 418 s in the CI run) and 23
+   and 19 s at ff_cold (92 and 57 s), with code 37 and 13, f0 15.237 and 14.739 MHz, Q 2.666 and
+   3.275 and gain -0.894 and 0.772 dB, within 0.0012 MHz, 0.007 in Q and 0.018 dB of that CI run.
+
+   Three more cuts were tried by hand on the decks of the same run and not taken. The clock started
+   four periods before the reset release halved the 97 s spent before it at tt, but the replica's
+   common mode stood 10 mV off at the release (0.333 V against 0.322 V). The tone transient with a
+   2 ns step limit took 426 s at tt in place of 608 s, but the gain moved by 0.05 dB (-0.110
+   against -0.060 dB) and hd3 by 1.5 dB, and 89% of its time is the models' load, spent on 3.8
+   Newton iterations a time point, so the step limit is not what sets its length. The start-up
+   deck with a 1 ns step limit took 397 s in place of 474 s, but read 24.84 mV against 24.78 mV
+   with 25 mV allowed, and it has no fallback run.
 
 Thirty mismatch samples
    ``make cal-mismatch`` at commit 8b76d39 (``signoff sim signoff/firgmcal.toml cal --corner tt

@@ -111,3 +111,27 @@ def test_a_second_timestep_stop_fails(monkeypatch):
     monkeypatch.setattr(tb, "run", run)
     with pytest.raises(tb.TimestepError, match="calibration_fallback"):
         tb.run_transient({}, "calibration", build)
+
+
+def test_response_falls_back_to_stepping_before_the_transient_operating_point(monkeypatch):
+    calls = []
+
+    def run(env, name, lines):
+        calls.append((name, lines))
+        if len(calls) == 1:
+            raise tb.TimestepError("ac32.sp: Error: Transient op failed, timestep too small")
+        return {"iref_v": 0.341294, "ac_points": 641}
+
+    monkeypatch.setattr(tb, "run", run)
+    env = {"header": "h.spice", "netlist": "n.spice", "vdd": 1.2}
+    values, fallbacks = tb.run_ac(env, 32)
+    assert (values["ac_points"], fallbacks) == (641, 1)
+    (first_name, first), (second_name, second) = calls
+    assert (first_name, second_name) == ("ac32", "ac32_fallback")
+    assert "optran 0 0 0 5n 2u 0" in first and "optran 1 1 1 1n 2u 0" not in first
+    assert "optran 1 1 1 1n 2u 0" in second
+    # one ac, no op before it: the operating point is read from the plot that ac keeps
+    for lines in (first, second):
+        assert lines.count("ac dec 400 2meg 80meg") == 1 and "op" not in lines
+        assert "echo result iref_v $&op1.v(iref)" in lines
+        assert lines.index(".option klu keepopinfo") < lines.index(".control")
