@@ -75,6 +75,13 @@ def calibration_deck(env, settings):
     results += [f"t_{event}{bit}" for event in ("release", "strobe") for bit in bits]
     results += [f"{name}_{event}{bit}" for name in probes for event in ("release", "strobe") for bit in bits]
     lines += [f"echo result {name} $&{name}" for name in results]
+
+    # waveform for the datasheet's calibration plot
+    lines += [
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "wrdata calibration.dat repd v(done) " + " ".join(f"v(code{i})" for i in range(6)),
+    ]
     lines += ["rusage time", ".endc"]
     return lines
 
