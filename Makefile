@@ -9,7 +9,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 COSIM = build/cosim/cal_logic_cosim.so
 CONFIG = signoff/firgmcal.toml
 
-.PHONY: all python netlists cosim layout plot test main signoff rules comp-mismatch cal-mismatch crossings clean
+.PHONY: all python netlists cosim layout plot plots test main signoff rules comp-mismatch cal-mismatch crossings noise clean
 
 all: python netlists cosim layout
 
@@ -95,6 +95,15 @@ cal-mismatch: all
 # each block's shortest bench and cal at the crossings of the ranges, recorded in doc/design_notes.rst
 crossings: all
 	signoff run crossings/firgmcal_crossings.toml -j 4
+
+# output noise at the typical calibrated code, an estimate from .noise on the extracted core
+noise: all
+	signoff sim records/firgmcal_records.toml noise --corner tt --samples 0 -j 1 --out build/signoff/noise
+
+# datasheet curves from a whole run of signoff/firgmcal.toml and the model records in doc/records
+RUN ?= build/signoff/firgmcal
+plots: python
+	python3 doc/plots.py $(RUN)
 
 clean:
 	rm -rf build

@@ -11,7 +11,17 @@ C {devices/iopin.sym} -200 -170 0 0 {name=p2 lab=level}
 C {devices/ipin.sym} -200 -140 0 0 {name=p3 lab=on}
 C {devices/iopin.sym} -200 -110 0 0 {name=p4 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {devices/lab_pin.sym} 20 -30 0 1 {name=l1 lab=plate}
-C {devices/lab_pin.sym} -20 0 0 0 {name=l2 lab=on}
-C {devices/lab_pin.sym} 20 30 0 1 {name=l3 lab=level}
-C {devices/lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+N -200 -200 20 -200 {lab=plate}
+N 20 -200 20 -30 {lab=plate}
+N -200 -140 -120 -140 {lab=on}
+N -120 -140 -120 0 {lab=on}
+N -120 0 -20 0 {lab=on}
+N -200 -170 -60 -170 {lab=level}
+N -60 -170 -60 80 {lab=level}
+N -60 80 20 80 {lab=level}
+N 20 30 20 80 {lab=level}
+N -200 -110 -160 -110 {lab=vss}
+N -160 -110 -160 120 {lab=vss}
+N -160 120 80 120 {lab=vss}
+N 80 0 80 120 {lab=vss}
+N 20 0 80 0 {lab=vss}
