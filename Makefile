@@ -9,7 +9,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 COSIM = build/cosim/cal_logic_cosim.so
 CONFIG = signoff/firgmcal.toml
 
-.PHONY: all python netlists cosim layout plot test main signoff rules comp-mismatch cal-mismatch crossings clean
+.PHONY: all python netlists cosim layout plot test main signoff logic rules comp-mismatch cal-mismatch crossings clean
 
 all: python netlists cosim layout
 
@@ -74,6 +74,10 @@ main: all
 
 signoff: all
 	signoff run $(CONFIG)
+
+# the sequencer's self-checking bench and reset test in Icarus, logs in build/logic
+logic:
+	python3 benches/logic.py
 
 # the project's own measure of LU.b and the wide-line spacing rules, beside the kit's deck
 CORE_GDS = build/layout/core.gds

@@ -972,3 +972,59 @@ Crossings of the ranges
    loss is largest at ss_bcs (3.0% of the step, 4.1% in its worst window), where the calibrated
    f0 still lands at 15.06 MHz.
 
+
+Logic
+-----
+
+The sequencer is checked as RTL in Icarus by two testbenches, which benches/logic.py compiles with
+``iverilog -g2012`` and runs with ``vvp``. It prints logic.failures from tb/cal_logic_tb.sv and
+logic.reset_unknowns from tb/cal_logic_reset_tb.sv, and exits non-zero when a tool is missing or
+fails, or when a summary line is missing, doubled, garbled or disagrees with the misses listed above
+it. ``make logic`` runs the same bench outside signoff and leaves its logs in build/logic.
+
+Self-checking testbench
+   The replica step is proportional to the square root of the DAC current, 22 units plus the code
+   as in the DAC, and is scaled so that it equals the 0.4 V reference at the target code. The
+   comparator raises cmp 2 ns after the strobe when the step is above the reference plus its offset,
+   so the bit under test must be cleared. The cases are listed below.
+
+   ==============================================================  ==================================
+   case                                                            expected
+   ==============================================================  ==================================
+   every target code 0 to 63, no offset                            that code
+   targets halfway between codes (0.5 to 62.5)                     the code below
+   an offset of half a step either side, at every target code      the neighbour, 0 and 63 at the ends
+   200 targets and offsets (within 20 mV) drawn with a fixed seed  the highest code whose step is not
+                                                                   above, from a scan of all 64 codes
+   targets of -3 and 70, offsets of 0.2 V and -0.2 V               0 or 63, with range_err
+   rst_n asserted 1 to 60 cycles into a search                     reset state, then code 45
+   1000 cycles after done at codes 37, 0 and 63, cmp toggling      code, done and range_err held
+   ==============================================================  ==================================
+
+   Every search must raise done 52 cycles after rst_n rises, with six strobes 8 cycles apart. range_err
+   must stay low until done and be set only at codes 0 and 63. At each strobe the bench also checks
+   the integration window (sample low two cycles before pre falls, chop one cycle after it, the
+   strobe two cycles after it and pre back half a cycle after the strobe), a steady DAC code through
+   the window and a thermometer code that agrees with code. Under reset it checks code 32, pre and
+   sample high and the other outputs low, both before and after a rising clock edge.
+
+Reset test
+   rst_n and cmp start unknown, and rst_n falls at 1 ns. Every output bit is sampled before the first
+   clock edge, after a rising edge under reset, in each of the 80 cycles after release and around a
+   second reset after done. cmp stays unknown until the first strobe of each search, so a read of it
+   before a decision also shows as an unknown output.
+
+Results
+   ``signoff sim signoff/firgmcal.toml logic --corner tt --samples 0 -j 1 --out build/signoff/logic``,
+   on the RTL of commit c5de77f (RTL simulation, no circuit is involved).
+
+   ======================  ====================  ======
+   figure                  checks or samples     result
+   ======================  ====================  ======
+   logic.failures          41536 checks          0
+   logic.reset_unknowns    94 samples            0
+   ======================  ====================  ======
+
+   The fault cal_logic_cmp_sense keeps the bit under test when cmp is high. Applied with ``patch -p1``
+   to a copy of the tree and run with the same command there, it gave logic.failures = 4017, so
+   logic_bench fails. The fault has not yet been run by ``signoff run``.
