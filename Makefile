@@ -9,7 +9,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 COSIM = build/cosim/cal_logic_cosim.so
 CONFIG = signoff/firgmcal.toml
 
-.PHONY: all python netlists cosim layout plot test main signoff rules comp-mismatch cal-mismatch crossings clean
+.PHONY: all python netlists cosim layout plot test main signoff rules flow comp-mismatch cal-mismatch crossings clean
 
 all: python netlists cosim layout
 
@@ -84,6 +84,10 @@ rules:
 	python3 layout/rules/latchup.py $(CORE_GDS) core || status=1; \
 	python3 layout/rules/wide_spacing.py $(CORE_GDS) core || status=1; \
 	exit $$status
+
+# cal_logic through the kit's OpenROAD flow into build/flow, timed alone at the slow and fast corners
+flow:
+	python3 flow/run.py
 
 # longer sweeps than CI runs
 comp-mismatch: all
