@@ -972,3 +972,64 @@ Crossings of the ranges
    loss is largest at ss_bcs (3.0% of the step, 4.1% in its worst window), where the calibrated
    f0 still lands at 15.06 MHz.
 
+
+Flow
+----
+
+cal_logic is taken through the stock OpenROAD-flow-scripts platform ihp-sg13g2 by flow/run.py
+(``make flow``, or the flow bench of signoff/firgmcal.toml). The script runs the flow from Yosys
+(read_slang) to the merged GDS in the run folder ($SIGNOFF_DIR, or build/flow by hand), then times
+each corner alone in its own OpenROAD session on 6_final.odb, with that corner's Liberty, the
+committed SDC, propagated clocks and the flow's RCX extraction (6_final.spef). The platform has one
+set of RCX rules, so both corners are timed with the same parasitics. A session whose check_setup
+reports anything fails the bench. Routing violations are the last count of the detailed router in
+5_2_route.log, which must equal the number of entries in 5_route_drc.rpt.
+
+=======================  ====================================================================
+setting                  value
+=======================  ====================================================================
+SDC                      clk at 40 MHz (25 ns), 0.1 ns uncertainty, 0.2 ns clock transition,
+                         derates of 0.95 early and 1.05 late on cell and net delays, inputs
+                         driven by sg13g2_buf_1 with 5 ns maximum and 0 ns minimum delay,
+                         outputs loaded with 5 fF and given the same delays
+CORNERS                  slow (1.08 V, 125 C) and fast (1.32 V, -40 C) standard-cell Liberty
+HOLD_SLACK_MARGIN        0.2 ns
+DIE_AREA, CORE_AREA      150 um square, core from 20 to 130 um
+CTS_CLUSTER_SIZE         8, with CTS_BUF_DISTANCE of 100 um
+MAKE_TRACKS              0.48 um across and 0.42 um up on Metal1 to Metal5
+FASTROUTE_TCL            layer adjustment 0.3 on Metal2 to Metal5
+FILL_CELLS               sg13g2_fill_1 and sg13g2_fill_2, no decap cells
+NUM_CORES                2
+=======================  ====================================================================
+
+Figures from ``signoff sim signoff/firgmcal.toml flow --corner tt --samples 0 -j 1 --out
+build/signoff/flow`` at commit 162b402, on the routed database. ``make flow`` at the same commit
+gave the same figures and a routed database with the same checksum.
+
+=====================  ==========  ==========  ==========
+figure                 slow        fast        worst
+=====================  ==========  ==========  ==========
+setup slack (ns)       6.4956      7.0259      6.4956
+hold slack (ns)        0.6053      0.1960      0.1960
+=====================  ==========  ==========  ==========
+
+The routed logic has no detailed-routing violation (40, 14 and 9 in the first three iterations),
+218 cells without fill and 3079 um2 of cell area (21 registers). The run took 66 s of wall time and
+81 s of CPU time. The worst setup path is the recovery of rst_n at precharge_early, the register on
+the falling edge, which has half a period less the input delay. The worst hold path is at the fast
+corner, from bit_index[2] to code[4]. Not run on the routed logic: KLayout's DRC, LVS (the flow's
+``make lvs`` fails as installed) and a gate-level simulation.
+
+Thin hold margin at the fast corner
+   With HOLD_SLACK_MARGIN of 0.1 ns the fast corner timed alone after routing gave 0.096 ns of hold
+   slack on the loop of the done register, so the repair margin did not survive routing and
+   extraction. At 0.2 ns the worst hold slack is 0.196 ns, for 28 more hold buffers (190 cells and
+   2622 um2 before).
+
+Routing on the platform's tracks
+   With the platform's own tracks, its layer adjustment of 0.05, its CTS settings and its fill list
+   (decap cells included), in a run by hand outside the project, global routing took 24 s and
+   detailed routing 41 s (63 violations after the first iteration), against 6 s and 20 s here. Both
+   ended with no violation. The cells' grid is kept because it halves the routing time. Decap cells
+   stay out because they are known to break rule M1.b of the kit's DRC, which is not run on the
+   routed logic here.
