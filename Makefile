@@ -9,7 +9,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 COSIM = build/cosim/cal_logic_cosim.so
 CONFIG = signoff/firgmcal.toml
 
-.PHONY: all python netlists cosim layout plot plots test main signoff logic rules comp-mismatch cal-mismatch crossings noise clean
+.PHONY: all python netlists cosim layout plot plots test main signoff logic flow rules comp-mismatch cal-mismatch crossings noise clean
 
 all: python netlists cosim layout
 
@@ -88,6 +88,10 @@ rules:
 	python3 layout/rules/latchup.py $(CORE_GDS) core || status=1; \
 	python3 layout/rules/wide_spacing.py $(CORE_GDS) core || status=1; \
 	exit $$status
+
+# cal_logic through the kit's OpenROAD flow into build/flow, timed alone at the slow and fast corners
+flow:
+	python3 flow/run.py
 
 # longer sweeps than CI runs
 comp-mismatch: all
