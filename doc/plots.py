@@ -2,6 +2,7 @@
 
 python3 doc/plots.py [RUN_FOLDER]   (default build/signoff/firgmcal)
 """
+import csv
 import re
 import sys
 from pathlib import Path
@@ -69,12 +70,57 @@ def calibration(run, out):
     figure.savefig(out, dpi=DPI)
 
 
+def records(name):
+    path = ROOT / "doc" / "records" / name
+    if not path.is_file():
+        raise SystemExit(f"error: no record {path}")
+    rows = list(csv.DictReader(line for line in path.read_text().splitlines()
+                               if not line.startswith("#")))
+    if not rows:
+        raise SystemExit(f"error: {path} holds no rows")
+    try:
+        return {name: np.array([float(row[name]) for row in rows]) for name in rows[0]}
+    except (TypeError, ValueError):
+        raise SystemExit(f"error: {path} holds a row that is not numbers")
+
+
+def tuning(out):
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(SIZE[0], 4.0), sharex=True)
+    for corner in CORNERS:
+        table = records(f"model_codes_{corner}.csv")
+        top.plot(table["code"], table["f0_mhz"], label=corner)
+        bottom.plot(table["code"], table["q"], label=corner)
+    top.axhspan(14.25, 15.75, color="0.9")
+    top.set_ylabel("f0 (MHz)")
+    bottom.set_ylabel("Q")
+    bottom.set_xlabel("code")
+    for axes in (top, bottom):
+        axes.grid(True, linewidth=0.3)
+    top.legend(fontsize=7)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+
+
+def linearity(out):
+    table = records("model_linearity_tt.csv")
+    figure, axes = plt.subplots(figsize=SIZE)
+    axes.plot(table["input_mvpp"], table["hd3_dbc"], marker="o")
+    axes.axhline(-35, color="0.5", linewidth=0.8)
+    axes.set_xlabel("input (mVpp differential)")
+    axes.set_ylabel("HD3 (dBc)")
+    axes.grid(True, which="both", linewidth=0.3)
+    figure.tight_layout()
+    figure.savefig(out, dpi=DPI)
+
+
 def main():
     run = Path(sys.argv[1]) if len(sys.argv) > 1 else ROOT / "build" / "signoff" / "firgmcal"
     if not run.is_dir():
         raise SystemExit(f"error: no run folder {run}")
     ac_response(run, ROOT / "doc" / "ac_response.png")
     calibration(run, ROOT / "doc" / "calibration.png")
+    tuning(ROOT / "doc" / "tuning.png")
+    linearity(ROOT / "doc" / "linearity.png")
 
 
 if __name__ == "__main__":
