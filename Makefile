@@ -9,9 +9,9 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 COSIM = build/cosim/cal_logic_cosim.so
 CONFIG = signoff/firgmcal.toml
 
-.PHONY: all python netlists cosim layout plot test main signoff rules comp-mismatch cal-mismatch crossings clean
+.PHONY: all python netlists cosim layout model plot test main signoff rules comp-mismatch cal-mismatch crossings records-model clean
 
-all: python netlists cosim layout
+all: python netlists cosim layout model
 
 # the python packages that the benches, tests and rule scripts import
 python: build/python.stamp
@@ -38,6 +38,14 @@ $(COSIM): rtl/cal_logic.sv rtl/cal_logic_cosim.sv
 	rm -rf $@ $(@D)/cal_logic_cosim_obj_dir
 	ln -sf $(abspath rtl/cal_logic_cosim.sv) $(@D)/cal_logic_cosim.v
 	cd $(@D) && ngspice -b -q /usr/local/share/ngspice/scripts/vlnggen -- -sv --top-module cal_logic_cosim cal_logic_cosim.v $(abspath rtl/cal_logic.sv)
+	@test -s $@
+
+model: build/va/gm_slice.osdi
+
+build/va/gm_slice.osdi: va/gm_slice.va
+	@mkdir -p $(@D)
+	rm -f $@
+	openvaf $< -o $@
 	@test -s $@
 
 layout: build/layout/core.gds build/lvs/core.spice
@@ -95,6 +103,10 @@ cal-mismatch: all
 # each block's shortest bench and cal at the crossings of the ranges, recorded in doc/design_notes.rst
 crossings: all
 	signoff run crossings/firgmcal_crossings.toml -j 4
+
+# the model's code sweep, long spectra and calibration spread, written into doc/records/
+records-model: all
+	signoff run records/firgmcal_model.toml -j 2
 
 clean:
 	rm -rf build
