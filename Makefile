@@ -105,8 +105,14 @@ crossings: all
 	signoff run crossings/firgmcal_crossings.toml -j 4
 
 # the model's code sweep, long spectra and calibration spread, written into doc/records/
+RECORDS = records/firgmcal_model.toml
+
 records-model: all
-	signoff run records/firgmcal_model.toml -j 2
+	for corner in tt ss_hot ss_cold ff_cold; do \
+		signoff sim $(RECORDS) codes --corner $$corner --samples 0 -j 1 --out build/records/codes_$$corner || exit 1; \
+	done
+	signoff sim $(RECORDS) linearity --corner tt --samples 0 -j 1 --out build/records/linearity
+	signoff sim $(RECORDS) spread --corner tt --samples 2 -j 2 --out build/records/spread
 
 clean:
 	rm -rf build
