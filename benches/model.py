@@ -114,9 +114,8 @@ def characterisation_deck(env, codes):
             "let y22 = -i(vop) / v(op)",
             f"let cout{code} = imag(y22) / {OMEGA}",
             f"echo result cout{code} $&cout{code}",
-            # the real part at 15 MHz is negative (the cascode's booster), so ro is taken
-            # well below its corner; 0.5 V each side puts the current of one side over the
-            # whole differential volt
+            # the real part at 15 MHz is negative, so ro is taken at 1 MHz; 0.5 V each side
+            # puts the current of one side over the whole differential volt
             f"ac lin 1 {RO_FREQUENCY} {RO_FREQUENCY}",
             "let y22 = -i(vop) / v(op)",
             f"let gout{code} = real(y22) / 2",
