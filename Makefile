@@ -9,9 +9,9 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 COSIM = build/cosim/cal_logic_cosim.so
 CONFIG = signoff/firgmcal.toml
 
-.PHONY: all python netlists cosim layout plot plots test main signoff logic flow rules comp-mismatch cal-mismatch crossings noise clean
+.PHONY: all python netlists cosim layout model plot plots test main signoff logic flow rules comp-mismatch cal-mismatch crossings noise records-model clean
 
-all: python netlists cosim layout
+all: python netlists cosim layout model
 
 # the python packages that the benches, tests and rule scripts import
 python: build/python.stamp
@@ -38,6 +38,14 @@ $(COSIM): rtl/cal_logic.sv rtl/cal_logic_cosim.sv
 	rm -rf $@ $(@D)/cal_logic_cosim_obj_dir
 	ln -sf $(abspath rtl/cal_logic_cosim.sv) $(@D)/cal_logic_cosim.v
 	cd $(@D) && ngspice -b -q /usr/local/share/ngspice/scripts/vlnggen -- -sv --top-module cal_logic_cosim cal_logic_cosim.v $(abspath rtl/cal_logic.sv)
+	@test -s $@
+
+model: build/va/gm_slice.osdi
+
+build/va/gm_slice.osdi: va/gm_slice.va
+	@mkdir -p $(@D)
+	rm -f $@
+	openvaf $< -o $@
 	@test -s $@
 
 layout: build/layout/core.gds build/lvs/core.spice
@@ -112,6 +120,16 @@ noise: all
 RUN ?= build/signoff/firgmcal
 plots: python
 	python3 doc/plots.py $(RUN)
+
+# the model's code sweep, long spectra and calibration spread, written into doc/records/
+RECORDS = records/firgmcal_model.toml
+
+records-model: all
+	for corner in tt ss_hot ss_cold ff_cold; do \
+		signoff sim $(RECORDS) codes --corner $$corner --samples 0 -j 1 --out build/records/codes_$$corner || exit 1; \
+	done
+	signoff sim $(RECORDS) linearity --corner tt --samples 0 -j 1 --out build/records/linearity
+	signoff sim $(RECORDS) spread --corner tt --samples 2 -j 2 --out build/records/spread
 
 clean:
 	rm -rf build
