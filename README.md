@@ -154,10 +154,23 @@ A fresh machine of the kind this project runs on needs two commands:
 | main job: calibration and the 15 MHz tone at tt, with their figures | `make main` |
 | tests | `make test` |
 
-`make main` builds the netlists and the co-simulation library, then runs the calibration bench and
+Other targets:
+
+| target | does |
+|---|---|
+| `make signoff` | every bench of signoff/firgmcal.toml at every corner |
+| `make model` | compiles the Verilog-A slice (va/gm_slice.va) with OpenVAF; part of `make all` |
+| `make logic` | the sequencer's self-checking testbench and reset test in Icarus, logs in build/logic |
+| `make flow` | cal_logic through the OpenROAD flow into build/flow, timed alone at the slow and fast corners |
+| `make records-model` | the model's code sweep at four corners, long spectra and calibration spread, into doc/records/ |
+| `make noise` | the output noise estimate from .noise at the typical calibrated code |
+| `make plots` | the datasheet's curves from a whole run folder (RUN=build/signoff/firgmcal) and doc/records/ |
+| `make plot` | doc/core_layout.png from the drawn core |
+| `make cal-mismatch`, `make comp-mismatch`, `make crossings` | longer sweeps, recorded in doc/design_notes.rst |
+
+`make main` builds the netlists, the co-simulation library and the model, then runs the calibration bench and
 the tone bench at the typical corner through signoff and prints their figures. `make test` builds the
-same and runs the pytest suite in tests/. `make signoff` runs every bench at every corner, and
-`.ci/run` is what CI runs.
+same and runs the pytest suite in tests/. `.ci/run` is what CI runs.
 
 `make all` also draws the core into build/layout/core.gds (about 5 s) and assembles the schematic that
 LVS compares with it, build/lvs/core.spice. signoff/firgmcal_core.toml judges the drawn core (DRC, LVS,
@@ -171,10 +184,13 @@ doc/core_layout.png from the GDS.
 | signoff | the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending |
 | ngspice 45 | every simulation, with the XSPICE d_cosim model for the sequencer |
 | Verilator | compiles rtl/ into the d_cosim library through ngspice's vlnggen script |
+| Icarus Verilog | the sequencer's self-checking testbench and reset test (benches/logic.py) |
+| OpenVAF | compiles the Verilog-A slice model for ngspice |
+| OpenROAD-flow-scripts, OpenROAD and Yosys | take cal_logic through the kit's platform ihp-sg13g2 (flow/run.py; the flow is found at $FLOW_HOME, /opt/orfs/flow when unset) |
 | xschem | netlists the leaf cells in xschem/ |
 | Magic and netgen | draw the core from the kit's device generators (layout/core.tcl); signoff runs them again for LVS and extraction |
 | KLayout | adds EXTBlock to the rppd bodies of the written GDS, plots the core, and runs the kit's DRC deck inside signoff |
-| Python 3 with NumPy and pytest | the command benches and the measurement code |
+| Python 3 with NumPy, pytest and Matplotlib | the command benches, the measurement code and the datasheet's plots |
 | KLayout Python module | the project's own layout rule scripts in layout/rules |
 | IHP SG13G2 PDK | device models, rppd, cap_cmim and the sg13g2 standard cells, in $PDK_ROOT/ihp-sg13g2 |
 
@@ -186,9 +202,13 @@ doc/core_layout.png from the GDS.
 | spice/ | levels above the leaves: sampler, filter, replica, core, firgmcal and the sequencer's XSPICE wrapper |
 | layout/ | the core's Magic Tcl script, the EXTBlock patch of its GDS and the plot script |
 | rtl/ | cal_logic, the SAR sequencer, and its one-vector wrapper for d_cosim |
+| tb/ | the sequencer's self-checking testbench and its Icarus reset test |
+| flow/ | the OpenROAD flow configuration of cal_logic, its SDC, and the script that runs it and times each corner |
+| va/ | the Verilog-A model of one slice |
 | benches/ | signoff benches (decks and command benches), the measurement code and the CPU-time report |
 | layout/rules/ | the project's own measure of LU.b and the wide-line spacing rules (`make rules` on build/layout/core.gds) |
-| tests/ | pytest tests of the measurement code, the bench runner, the layout rule scripts and the sequencer in ngspice, and the planted faults |
+| tests/ | pytest tests of the measurement code, the bench runner, the model's fits and Verilog-A slice, the logic bench's and the flow's report reading, the layout rule scripts and the sequencer in ngspice, and the planted faults |
 | signoff/ | the signoff configurations (the whole circuit and the drawn core), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings of the ranges, run once outside CI by `make crossings` |
-| doc/ | design review, design notes |
+| records/ | the configurations of the model's records and of the noise estimate, run by `make records-model` and `make noise` |
+| doc/ | datasheet, design review, design notes, the datasheet's plots and their script, and the model's records in doc/records/ |
