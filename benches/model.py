@@ -178,7 +178,7 @@ def model_filter(text=None):
     """The filter subcircuit with each gm_slice replaced by the Verilog-A slice. CMFBs go,
     since the model holds its own common mode; the output load becomes a slice's input
     capacitance; the idle sampling networks and the wiring come in as the nodes' extra
-    admittance (cx1, gx1, cx2, gx2). The lead resistors and the MIM capacitors stay the kit's. Each
+    capacitance (cx1, cx2). The lead resistors and the MIM capacitors stay the kit's. Each
     slice's gm and g3 carry a factor k<name> for mismatch. Returns the subcircuit
     filter_model, the number of slices on node 1 and on node 2, the slices' names and the
     number of slices from node 2 to node 1 (gm3) and from node 1 to node 2 (gm4)."""
@@ -225,27 +225,24 @@ def model_filter(text=None):
     if gm3 == 0 or gm4 == 0:
         raise tb.BenchError(f"{FILTER}: no slice joins node 2 to node 1 or node 1 to node 2")
     lines = [
-        ".subckt filter_model inp inn n1p n1n n2p n2n gm=0 g3=0 tau=0 ro=1e7 cin=0 cout=0 cx1=0 cx2=0 gx1=0 gx2=0 "
+        ".subckt filter_model inp inn n1p n1n n2p n2n gm=0 g3=0 tau=0 ro=1e7 cin=0 cout=0 cx1=0 cx2=0 "
         + " ".join(f"k{name}=1" for name in names),
         *devices,
-        "* wiring, idle sampling networks and what the slices' own figures leave out",
+        "* wiring, idle sampling networks and the rest of the output load",
         "cx1p n1p 0 {cx1}",
         "cx1n n1n 0 {cx1}",
         "cx2p n2p 0 {cx2}",
         "cx2n n2n 0 {cx2}",
-        "gx1p n1p 0 n1p 0 {gx1}",
-        "gx1n n1n 0 n1n 0 {gx1}",
-        "gx2p n2p 0 n2p 0 {gx2}",
-        "gx2n n2n 0 n2n 0 {gx2}",
         ".ends filter_model",
     ]
     return FilterModel(lines, node1, node2, names, gm3, gm4)
 
 
 def filter_instance(suffix, nodes, slice_model, extras, factors=None):
+    if len(extras) != 2 or not all(math.isfinite(value) and value >= 0 for value in extras):
+        raise tb.BenchError(f"the extra node capacitance {extras} is not two capacitances")
     values = {"gm": slice_model.gm, "g3": slice_model.g3, "tau": slice_model.tau, "ro": slice_model.ro,
-              "cin": slice_model.cin, "cout": slice_model.cout, "cx1": extras[0], "cx2": extras[1],
-              "gx1": extras[2], "gx2": extras[3]}
+              "cin": slice_model.cin, "cout": slice_model.cout, "cx1": extras[0], "cx2": extras[1]}
     values |= {f"k{name}": factor for name, factor in (factors or {}).items()}
     return (f"xfilter{suffix} {' '.join(nodes)} filter_model "
             + " ".join(f"{name}={value:.6e}" for name, value in values.items()))
@@ -389,45 +386,53 @@ def model_response(env, slice_model, extras, filter_lines, name):
     return measure.fit_bandpass(table["frequency"].real, table["h"])
 
 
-def node_parts(admittance):
-    """Capacitance and conductance of each side of node 1 and node 2, the other node held."""
-    return (admittance[0, 0].imag / OMEGA, admittance[1, 1].imag / OMEGA,
-            admittance[0, 0].real, admittance[1, 1].real)
+def node_capacitance(admittance):
+    """Capacitance of each side of node 1 and node 2, the other node held."""
+    return admittance[0, 0].imag / OMEGA, admittance[1, 1].imag / OMEGA
+
+
+def extra_capacitance(transistor, bare):
+    """What node 1 and node 2 of the transistor filter carry beyond the bare model's nodes."""
+    extras = tuple(total - own for total, own in zip(node_capacitance(transistor), node_capacitance(bare)))
+    if not all(math.isfinite(value) for value in extras):
+        raise tb.BenchError(f"the extra node capacitance is not finite ({extras} F)")
+    if min(extras) < 0:
+        raise tb.BenchError(f"the model's nodes carry more capacitance than the transistors' ({extras} F)")
+    return extras
+
+
+def drawn_gm_ratio(admittance, filter_model, slice_gm):
+    """The drawn slices' Gm, from the transistor filter's cross admittances, over the
+    characterised slice's. Printed for information only: the model never uses it."""
+    drawn = (abs(admittance[0, 1]) / filter_model.gm3 + abs(admittance[1, 0]) / filter_model.gm4) / 2
+    return drawn / slice_gm
 
 
 def build(env, code=COMPARED_CODE):
-    """Characterises the slice, measures the transistor filter's nodes at code and sets the
-    model from both. The drawn slices' Gm against the schematic's is the transistor filter's
-    cross admittances (Gm3 and Gm4) over the characterised slice's Gm at code, and scales the
-    slice's Gm at every code. The model's extra node capacitance and conductance then make
-    its nodes read the same as the transistors' at 15 MHz."""
+    """Characterises the schematic slice, which sets every slice of the model, and adds to
+    node 1 and node 2 the capacitance of what is not a slice (wiring, the idle sampling
+    networks and the output load beyond its input pairs)."""
     if not OSDI.exists():
         raise tb.BenchError(f"{OSDI} is missing: run make model")
     fits, measured = characterise(env)
     if code not in measured:
         raise tb.BenchError(f"code {code} is not among the characterised codes")
     filter_model = model_filter()
+    slice_model = fits.at(code)
+
+    # the node capacitance of the extracted core by ac, less what the model's own slices, mim
+    # caps and load inputs put there; only the diagonal's imaginary part is taken, so gm,
+    # conductance and the cross admittances stay the characterised slice's. gm2 loads node 1
+    # with its own quadrature current, so a phase of the drawn slice beyond the schematic's
+    # still reaches cx1 (about 10 fF per degree)
     transistor, irefs, fallbacks = transistor_nodes(env, code)
-    target = node_parts(transistor)
-
-    def extras_for(slice_model, name):
-        bare = model_nodes(env, slice_model, (0.0, 0.0, 0.0, 0.0), filter_model.lines, name)
-        extras = tuple(t - m for t, m in zip(target, node_parts(bare)))
-        if min(extras[:2]) < 0:
-            raise tb.BenchError(f"the model's nodes carry more capacitance than the transistors' ({extras[:2]} F)")
-        return extras
-
-    drawn_gm = (abs(transistor[0, 1]) / filter_model.gm3 + abs(transistor[1, 0]) / filter_model.gm4) / 2
-    layout = drawn_gm / measured[code]["gm"]
-    if not 0.8 < layout < 1.25:
-        raise tb.BenchError(f"the drawn slices' gm is {layout:.3f} times the schematic's")
-    schematic = fits.at(code)
-    drawn = schematic._replace(gm=schematic.gm * layout)
+    target = node_capacitance(transistor)
+    bare = model_nodes(env, slice_model, (0.0, 0.0), filter_model.lines, f"model_bare{code}")
+    extras = extra_capacitance(transistor, bare)
     return {"fits": fits, "measured": measured, "filter": filter_model.lines, "names": filter_model.names,
-            "slices": (filter_model.node1, filter_model.node2), "transistor": transistor, "irefs": irefs,
-            "fallbacks": fallbacks, "target": target, "layout": layout, "drawn_gm": drawn_gm,
-            "schematic": schematic, "schematic_extras": extras_for(schematic, f"model_schematic{code}"),
-            "slice": drawn, "extras": extras_for(drawn, f"model_bare{code}")}
+            "filter_model": filter_model, "slices": (filter_model.node1, filter_model.node2),
+            "transistor": transistor, "irefs": irefs, "fallbacks": fallbacks, "target": target,
+            "slice": slice_model, "extras": extras}
 
 
 def main():
@@ -435,10 +440,8 @@ def main():
     model = build(env)
     fits, extras, slice_model = model["fits"], model["extras"], model["slice"]
 
-    check = node_parts(model_nodes(env, slice_model, extras, model["filter"], f"model_nodes{COMPARED_CODE}"))
+    check = node_capacitance(model_nodes(env, slice_model, extras, model["filter"], f"model_nodes{COMPARED_CODE}"))
     model_fit_result = model_response(env, slice_model, extras, model["filter"], f"model_ac{COMPARED_CODE}")
-    schematic_fit = model_response(env, model["schematic"], model["schematic_extras"], model["filter"],
-                                   f"model_schematic_ac{COMPARED_CODE}")
     values, transistor_fit, op_fallbacks = cal.response(env, COMPARED_CODE)
 
     device = model["irefs"] + [values["iref_v"]]
@@ -457,29 +460,24 @@ def main():
     print(f"q_transistor = {transistor_fit.q:.4f}")
     print(f"gain_model_db = {model_fit_result.gain_db:.4f}")
     print(f"gain_transistor_db = {transistor_fit.gain_db:.4f}")
-    print(f"f0_error_schematic_slice_pct = {error(schematic_fit):.4f}")
     print(f"slices_node1 = {model['slices'][0]}")
     print(f"slices_node2 = {model['slices'][1]}")
     print(f"slice_gm_us = {slice_model.gm * 1e6:.4f}")
-    print(f"slice_gm_schematic_us = {model['schematic'].gm * 1e6:.4f}")
     print(f"slice_gm_measured_us = {measured['gm'] * 1e6:.4f}")
     print(f"slice_gm_fit_error_pct = {fits.gm.worst_error_pct:.4f}")
-    print(f"slice_gm_drawn_ratio = {model['layout']:.5f}")
     print(f"slice_phase_deg = {fits.phase(COMPARED_CODE):.4f}")
     print(f"slice_tau_ps = {slice_model.tau * 1e12:.3f}")
     print(f"slice_g3_ua_per_v3 = {slice_model.g3 * 1e6:.4f}")
     print(f"slice_ro_mohm = {slice_model.ro / 1e6:.4f}")
     print(f"slice_cin_ff = {slice_model.cin * 1e15:.3f}")
     print(f"slice_cout_ff = {slice_model.cout * 1e15:.3f}")
-    print(f"slice_gm_drawn_us = {model['drawn_gm'] * 1e6:.4f}")
+    print(f"slice_gm_drawn_ratio = {drawn_gm_ratio(transistor, model['filter_model'], measured['gm']):.5f}")
     print(f"node1_ff = {model['target'][0] * 1e15:.2f}")
     print(f"node2_ff = {model['target'][1] * 1e15:.2f}")
     print(f"node1_extra_ff = {extras[0] * 1e15:.2f}")
     print(f"node2_extra_ff = {extras[1] * 1e15:.2f}")
     print(f"node1_model_ff = {check[0] * 1e15:.2f}")
     print(f"node2_model_ff = {check[1] * 1e15:.2f}")
-    print(f"node1_extra_us = {extras[2] * 1e6:.4f}")
-    print(f"node2_extra_us = {extras[3] * 1e6:.4f}")
     print(f"op_fallbacks = {model['fallbacks'] + op_fallbacks}")
 
 

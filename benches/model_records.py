@@ -43,7 +43,7 @@ def write_csv(name, header, rows, note):
 def note(env, what):
     return (f"written by benches/model_records.py {what} through signoff at corner {env['corner']} "
             f"(run folder {env['dir'].name}); Verilog-A model, slices characterised from the schematic, "
-            f"gm scaled to the drawn slices and node capacitance of the extracted core at code {model.COMPARED_CODE}")
+            f"wiring and other non-slice node capacitance of the extracted core at code {model.COMPARED_CODE}")
 
 
 def copy_nodes(tag):
@@ -68,7 +68,7 @@ def sweep(env, built, copies, name, start="4meg", stop="60meg"):
     """AC responses of many model filters in one run. copies maps a tag to (code, factors)."""
     body = []
     for tag, (code, factors) in copies.items():
-        slice_model = built["fits"].at(code)._replace(gm=built["fits"].gm(code) * built["layout"])
+        slice_model = built["fits"].at(code)
         body.append(model.filter_instance(tag, copy_nodes(tag), slice_model, built["extras"], factors))
         body += copy_sources(tag)
     control = [f"ac dec 400 {start} {stop}", "set wr_singlescale", "set wr_vecnames"]
@@ -92,7 +92,7 @@ def codes(env):
     built = model.build(env)
     responses = code_sweep(env, built)
     rows = [[code, f"{fit.f0_hz / 1e6:.4f}", f"{fit.q:.4f}", f"{fit.gain_db:.4f}",
-             f"{built['fits'].gm(code) * built['layout'] * 1e6:.3f}"] for code, fit in zip(CODES, responses)]
+             f"{built['fits'].gm(code) * 1e6:.3f}"] for code, fit in zip(CODES, responses)]
     write_csv(f"model_codes_{env['corner']}.csv", ["code", "f0_mhz", "q", "gain_db", "slice_gm_us"], rows,
               note(env, "codes"))
     f0 = [fit.f0_hz / 1e6 for fit in responses]
@@ -119,7 +119,7 @@ def linearity(env):
     built = model.build(env)
     f0 = [fit.f0_hz / 1e6 for fit in code_sweep(env, built)]
     code = int(round(crossing(f0)))
-    slice_model = built["fits"].at(code)._replace(gm=built["fits"].gm(code) * built["layout"])
+    slice_model = built["fits"].at(code)
 
     body = []
     for index, amplitude in enumerate(AMPLITUDES_MVPP):
@@ -212,7 +212,7 @@ def spread(env):
     target_code = crossing(f0)
 
     def gm_of_code(code):
-        return built["fits"].gm(code) * built["layout"]
+        return built["fits"].gm(code)
 
     names = built["names"]
     generator = np.random.default_rng(SEED)

@@ -135,11 +135,43 @@ def test_node_admittance_inverts_two_drives():
     impedance = np.linalg.inv(admittance)
     found = model_fit.node_admittance(impedance[:, 0], impedance[:, 1])
     assert np.allclose(found, admittance, rtol=1e-9, atol=0)
-    c1, c2, g1, g2 = model.node_parts(found)
+    c1, c2 = model.node_capacitance(found)
     assert c1 == pytest.approx(1.79e-12, rel=1e-9)
     assert c2 == pytest.approx(1.78e-12, rel=1e-9)
-    assert g1 == pytest.approx(63e-6, rel=1e-9)
-    assert g2 == pytest.approx(8e-6, rel=1e-9)
+
+
+def admittance(c1, c2, cross=176e-6):
+    omega = 2 * math.pi * 15e6
+    return np.array([[63e-6 + 1j * omega * c1, cross - 6e-6j],
+                     [-cross + 6e-6j, 8e-6 + 1j * omega * c2]])
+
+
+def test_extra_capacitance_is_the_difference_of_the_diagonals_only():
+    # conductance and cross terms differ between the two and must not reach the result
+    transistor = admittance(1.79e-12, 1.70e-12, cross=180e-6)
+    bare = admittance(1.40e-12, 1.48e-12)
+    bare[0, 0] += 20e-6
+    cx1, cx2 = model.extra_capacitance(transistor, bare)
+    assert cx1 == pytest.approx(0.39e-12, rel=1e-6)
+    assert cx2 == pytest.approx(0.22e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("transistor, bare", [
+    (admittance(1.30e-12, 1.78e-12), admittance(1.40e-12, 1.48e-12)),
+    (admittance(1.79e-12, 1.30e-12), admittance(1.40e-12, 1.48e-12)),
+    (admittance(math.nan, 1.78e-12), admittance(1.40e-12, 1.48e-12)),
+])
+def test_extra_capacitance_refuses_a_negative_or_garbled_node(transistor, bare):
+    with pytest.raises(tb.BenchError):
+        model.extra_capacitance(transistor, bare)
+
+
+def test_drawn_gm_ratio_averages_both_cross_admittances():
+    filter_model = model.model_filter()
+    found = admittance(1.79e-12, 1.78e-12)
+    found[0, 1] = 3 * 60e-6
+    found[1, 0] = -3 * 56e-6
+    assert model.drawn_gm_ratio(found, filter_model, 50e-6) == pytest.approx(1.16, rel=1e-9)
 
 
 @pytest.mark.parametrize("column1, column2", [
@@ -164,6 +196,30 @@ def test_model_filter_keeps_the_slice_counts_and_passives():
     assert ("ngm2 n1p n1n n1n n1p gmva gm={gm*kgm2} g3={g3*kgm2} tau={tau} ro={ro} cin={cin} cout={cout}"
             in lines)
     assert not any(" vss" in line or "cmfb" in line or "sampler_idle" in line for line in lines)
+
+
+def test_model_filter_takes_only_capacitance_beyond_the_slices():
+    lines = model.model_filter().lines
+    assert sum(line.startswith("cx") for line in lines) == 4
+    assert not any(line.startswith("g") for line in lines)
+    assert "gx1" not in lines[0]
+
+
+SLICE = model.Slice(gm=57e-6, tau=300e-12, g3=20e-6, ro=20e6, cin=21e-15, cout=60e-15)
+
+
+def test_filter_instance_sets_each_node_its_own_capacitance():
+    line = model.filter_instance("", ["a", "b", "c", "d", "e", "f"], SLICE, (387e-15, 298e-15))
+    assert "cx1=3.870000e-13" in line
+    assert "cx2=2.980000e-13" in line
+    assert "gm=5.700000e-05" in line
+    assert "gx" not in line
+
+
+@pytest.mark.parametrize("extras", [(1e-13,), (1e-13, 2e-13, 0.0, 0.0), (1e-13, math.nan), (-1e-13, 2e-13)])
+def test_filter_instance_refuses_garbled_capacitance(extras):
+    with pytest.raises(tb.BenchError):
+        model.filter_instance("", ["a", "b", "c", "d", "e", "f"], SLICE, extras)
 
 
 def test_model_filter_refuses_an_unknown_device():

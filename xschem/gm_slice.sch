@@ -8,7 +8,9 @@ T {tail a, four units} 0 -390 0 0 0.25 0.25 {}
 T {wide for low vdsat} 0 -360 0 0 0.2 0.2 {}
 T {tail b, one unit} 780 -390 0 0 0.25 0.25 {}
 T {pair a, wider for third-order cancel, ic near 7} 200 -100 0 0 0.2 0.2 {}
+T {each device two halves, as in the quad} 200 -80 0 0 0.2 0.2 {}
 T {pair b, cross-coupled, ic near 3} 700 -100 0 0 0.2 0.2 {}
+T {each device two halves, as in the quad} 700 -80 0 0 0.2 0.2 {}
 T {folded branch, p side} 1160 -390 0 0 0.25 0.25 {}
 T {three units} 1260 -250 0 0 0.2 0.2 {}
 T {weak inversion} 1270 -130 0 0 0.2 0.2 {}
@@ -36,10 +38,14 @@ C {sg13g2_pr/sg13_lv_pmos.sym} 160 -240 0 0 {name=MTA2 l=0.5u w=28u ng=4 m=1 as=
 C {sg13g2_pr/sg13_lv_pmos.sym} 320 -240 0 0 {name=MTA3 l=0.5u w=28u ng=4 m=1 as=7.42p ad=5.32p ps=44.12u pd=29.52u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 480 -240 0 0 {name=MTA4 l=0.5u w=28u ng=4 m=1 as=7.42p ad=5.32p ps=44.12u pd=29.52u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -240 0 0 {name=MTB l=0.5u w=28u ng=4 m=1 as=7.42p ad=5.32p ps=44.12u pd=29.52u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=M1A l=0.5u w=2.98u ng=1 m=1 as=1.013p ad=1.013p ps=6.64u pd=6.64u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=M2A l=0.5u w=2.98u ng=1 m=1 as=1.013p ad=1.013p ps=6.64u pd=6.64u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=M1B l=0.5u w=1.98u ng=1 m=1 as=0.6732p ad=0.6732p ps=4.64u pd=4.64u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
-C {sg13g2_pr/sg13_lv_pmos.sym} 920 0 0 0 {name=M2B l=0.5u w=1.98u ng=1 m=1 as=0.6732p ad=0.6732p ps=4.64u pd=4.64u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 220 0 0 0 {name=M1A_a l=0.5u w=1.49u ng=1 m=1 as=0.5066p ad=0.5066p ps=3.66u pd=3.66u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 320 0 0 0 {name=M1A_b l=0.5u w=1.49u ng=1 m=1 as=0.5066p ad=0.5066p ps=3.66u pd=3.66u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=M2A_a l=0.5u w=1.49u ng=1 m=1 as=0.5066p ad=0.5066p ps=3.66u pd=3.66u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 0 0 0 {name=M2A_b l=0.5u w=1.49u ng=1 m=1 as=0.5066p ad=0.5066p ps=3.66u pd=3.66u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 720 0 0 0 {name=M1B_a l=0.5u w=0.99u ng=1 m=1 as=0.3366p ad=0.3366p ps=2.66u pd=2.66u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 820 0 0 0 {name=M1B_b l=0.5u w=0.99u ng=1 m=1 as=0.3366p ad=0.3366p ps=2.66u pd=2.66u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 920 0 0 0 {name=M2B_a l=0.5u w=0.99u ng=1 m=1 as=0.3366p ad=0.3366p ps=2.66u pd=2.66u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1020 0 0 0 {name=M2B_b l=0.5u w=0.99u ng=1 m=1 as=0.3366p ad=0.3366p ps=2.66u pd=2.66u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -240 0 0 {name=MSP l=0.5u w=84u ng=12 m=1 as=18.06p ad=15.96p ps=103.2u pd=88.56u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} -400 -240 0 1 {name=MSN l=0.5u w=84u ng=12 m=1 as=18.06p ad=15.96p ps=103.2u pd=88.56u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -100 0 0 {name=MCP l=0.5u w=40u ng=4 m=1 as=10.6p ad=7.6p ps=62.12u pd=41.52u model=sg13_lv_pmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
@@ -168,6 +174,7 @@ N 180 -140 240 -140 {lab=sa}
 N 240 -140 340 -140 {lab=sa}
 N 340 -140 440 -140 {lab=sa}
 N 440 -140 500 -140 {lab=sa}
+N 500 -140 540 -140 {lab=sa}
 N 240 -30 240 -60 {lab=sa}
 N 240 -60 240 -140 {lab=sa}
 N 240 0 270 0 {lab=sa}
@@ -180,7 +187,9 @@ N 470 0 470 -60 {lab=sa}
 N 470 -60 440 -60 {lab=sa}
 N 820 -210 820 -140 {lab=sb}
 N 740 -140 820 -140 {lab=sb}
-N 820 -140 940 -140 {lab=sb}
+N 820 -140 840 -140 {lab=sb}
+N 840 -140 940 -140 {lab=sb}
+N 940 -140 1040 -140 {lab=sb}
 N 740 -30 740 -60 {lab=sb}
 N 740 -60 740 -140 {lab=sb}
 N 740 0 770 0 {lab=sb}
@@ -192,21 +201,29 @@ N 940 0 970 0 {lab=sb}
 N 970 0 970 -60 {lab=sb}
 N 970 -60 940 -60 {lab=sb}
 N -100 100 200 100 {lab=inp}
-N 200 100 700 100 {lab=inp}
+N 200 100 300 100 {lab=inp}
+N 300 100 700 100 {lab=inp}
+N 700 100 800 100 {lab=inp}
 N 200 0 200 100 {lab=inp}
 N 700 0 700 100 {lab=inp}
 N -100 140 400 140 {lab=inn}
-N 400 140 900 140 {lab=inn}
+N 400 140 500 140 {lab=inn}
+N 500 140 900 140 {lab=inn}
+N 900 140 1000 140 {lab=inn}
 N 400 0 400 140 {lab=inn}
 N 900 0 900 140 {lab=inn}
 N 240 30 240 220 {lab=fn}
 N 940 30 940 220 {lab=fn}
-N 240 220 940 220 {lab=fn}
+N 240 220 340 220 {lab=fn}
+N 340 220 940 220 {lab=fn}
+N 940 220 1040 220 {lab=fn}
 N -420 220 240 220 {lab=fn}
 N 440 30 440 260 {lab=fp}
 N 740 30 740 260 {lab=fp}
-N 440 260 740 260 {lab=fp}
-N 740 260 1220 260 {lab=fp}
+N 440 260 540 260 {lab=fp}
+N 540 260 740 260 {lab=fp}
+N 740 260 840 260 {lab=fp}
+N 840 260 1220 260 {lab=fp}
 N 1220 -210 1220 -130 {lab=tp}
 N 1140 -100 1180 -100 {lab=vbpc}
 N 1220 -70 1220 -10 {lab=outp}
@@ -283,3 +300,31 @@ N -420 410 -420 460 {lab=vss}
 N -620 410 -620 460 {lab=vss}
 N -860 150 -860 460 {lab=vss}
 N -980 150 -980 460 {lab=vss}
+N 340 -30 340 -60 {lab=sa}
+N 340 -60 340 -140 {lab=sa}
+N 340 0 370 0 {lab=sa}
+N 370 0 370 -60 {lab=sa}
+N 370 -60 340 -60 {lab=sa}
+N 300 0 300 100 {lab=inp}
+N 340 30 340 220 {lab=fn}
+N 540 -30 540 -60 {lab=sa}
+N 540 -60 540 -140 {lab=sa}
+N 540 0 570 0 {lab=sa}
+N 570 0 570 -60 {lab=sa}
+N 570 -60 540 -60 {lab=sa}
+N 500 0 500 140 {lab=inn}
+N 540 30 540 260 {lab=fp}
+N 840 -30 840 -60 {lab=sb}
+N 840 -60 840 -140 {lab=sb}
+N 840 0 870 0 {lab=sb}
+N 870 0 870 -60 {lab=sb}
+N 870 -60 840 -60 {lab=sb}
+N 800 0 800 100 {lab=inp}
+N 840 30 840 260 {lab=fp}
+N 1040 -30 1040 -60 {lab=sb}
+N 1040 -60 1040 -140 {lab=sb}
+N 1040 0 1070 0 {lab=sb}
+N 1070 0 1070 -60 {lab=sb}
+N 1070 -60 1040 -60 {lab=sb}
+N 1000 0 1000 140 {lab=inn}
+N 1040 30 1040 220 {lab=fn}
