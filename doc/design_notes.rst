@@ -1117,65 +1117,83 @@ vcm, gcm   common mode held at the outputs and the conductance     0.32 V and 1 
 =========  ======================================================  ==============================
 
 The model bench (benches/model.py, bench model of signoff/firgmcal.toml) sets the parameters
-afresh in every run, from simulations at the run's own corner.
+afresh in every run, from simulations at the run's own corner. Every slice figure comes from the
+schematic slice. The transistor filter gives only the capacitance that no slice carries.
 
 1. One schematic slice with its CMFB, the bias cell and the DAC is characterised at every eighth
    code from 0 to 56 and at 63. Its outputs are held by 1 F against AC sources and joined at dc by
    a 1 kH inductor, so an offset cannot rail them. Each figure gets a cubic fit against code; the
    fit of gm is within 0.17% of every characterised code at all four corners.
-2. Two AC runs of the transistor filter at code 32 (firgmcal with the extracted core) drive
-   0.5 A into node 1 and then into node 2, and give the per-side admittance matrix of the two
-   nodes at 15 MHz. Its cross terms are Gm3 and Gm4 of the drawn slices.
-3. The drawn slices' gm over the characterised slice's gm at code 32 scales gm at every code.
-4. The filter is read from spice/filter.spice. Each gm_slice becomes a model slice with the same
+2. The filter is read from spice/filter.spice. Each gm_slice becomes a model slice with the same
    nodes, the CMFBs go, the output load becomes a slice's input capacitance, and the kit's lead
-   resistors and MIM capacitors stay. Each node then gets the capacitance and conductance that
-   make its diagonal admittance at 15 MHz equal the transistors', for the wiring, the idle
-   sampling networks and the load.
-5. The model filter's AC and the transistor filter's AC (as in the cal bench) are fitted at code
+   resistors and MIM capacitors stay.
+3. Two AC runs of the transistor filter at code 32 (firgmcal with the extracted core) drive
+   0.5 A into node 1 and then into node 2 and give the per-side admittance matrix of the two nodes
+   at 15 MHz. The same two runs of the model filter from step 2 give its own matrix. The
+   difference of the imaginary parts of the diagonals is the capacitance of the wiring, the idle
+   sampling networks and the rest of the output load, and each node of the model gets it (cx1,
+   cx2). Conductances and cross terms of the transistor filter are not used.
+4. The model filter's AC and the transistor filter's AC (as in the cal bench) are fitted at code
    32, and the bench prints f0_error_pct = 100 (f0 model / f0 transistor - 1).
 
-The bench also prints the error of a model that keeps the schematic slice's gm
-(f0_error_schematic_slice_pct). Runs of ``signoff sim signoff/firgmcal.toml model --corner C
---samples 0 -j 1 --out build/signoff/model-C`` on the extracted core at commit ac7eca1:
+Note that gm2 loads node 1 with its own quadrature current, so a lag of the drawn slice beyond the
+schematic's still reaches cx1 as capacitance (about 10 fF per degree at tt, against 1786 fF on the
+node). The bench prints slice_gm_drawn_ratio, the transistor filter's cross admittances per slice
+over the characterised gm, as information only.
 
-=======  ========  ===========  ===========  =========  =========  ==========  ===============
-corner   f0 error  f0 model     f0 trans.    Q model    Q trans.   drawn gm    schematic slice
-         %         MHz          MHz                                ratio       error %
-=======  ========  ===========  ===========  =========  =========  ==========  ===============
-tt       0.030     15.611       15.606       2.876      2.931      1.0271      -2.61
-ss_hot   0.216     12.800       12.773       2.906      2.889      1.0263      -2.36
-ss_cold  0.090     14.617       14.604       2.679      2.701      1.0252      -2.38
-ff_cold  -0.110    18.299       18.320       2.979      3.101      1.0281      -2.85
-=======  ========  ===========  ===========  =========  =========  ==========  ===============
+Runs of ``signoff sim signoff/firgmcal.toml model --corner C --samples 0 -j 1 --out
+build/signoff/model2-C`` on the extracted core at commit f0b2b06 (CPU seconds are user and system
+time of the signoff sim command):
 
-Each run took 114 to 143 CPU seconds (user time of the signoff sim command; ngspice's analysis
-time 56 to 89 s, most of it the operating points of the two node runs and of the response on the
-extracted core). No operating point fell back. At code 32 and tt the slice reads gm 58.7 uS after
-scaling (57.1 uS schematic), a lag of 1.7 deg, g3 20.7 uA/V^3, ro 20.5 Mohm, cin 21.4 fF and cout
-60.2 fF. The fault model_output_current_doubled (tests/faults/) drives the whole current into
-each output; in a scratch copy with the patch applied the model bench read f0_error_pct = 101.1
-at tt.
+=======  ========  ===========  ===========  =========  =========  ==========  =========  ====
+corner   f0 error  f0 model     f0 trans.    Q model    Q trans.   drawn gm    cx1, cx2   CPU
+         %         MHz          MHz                                ratio       fF         s
+=======  ========  ===========  ===========  =========  =========  ==========  =========  ====
+tt       -0.824    15.477       15.606       2.717      2.931      1.0082      387, 299   149
+ss_hot   -0.681    12.686       12.773       2.691      2.889      1.0084      400, 309   107
+ss_cold  -0.609    14.515       14.604       2.546      2.701      1.0065      396, 306   109
+ff_cold  -1.004    18.136       18.320       2.834      3.101      1.0087      377, 290   114
+=======  ========  ===========  ===========  =========  =========  ==========  =========  ====
+
+No operating point fell back. At code 32 and tt the slice reads gm 58.2 uS, a lag of 1.7 deg, g3
+22.9 uA/V^3, ro 20.5 Mohm, cin 21.2 fF and cout 60.3 fF. The model's f0 lies 0.6 to 1.0% low,
+close to what the drawn gm ratio leaves (0.65 to 0.87%). That last part of the drawn slices'
+extra gm was not traced. The fault model_output_current_doubled (tests/faults/) drives the whole
+current into each output; in a scratch copy with the patch applied the model bench read
+f0_error_pct = 98.37 at tt.
+
+The first cut copied the transistors
+   The first cut of the bench (commit ac7eca1) scaled the slices' gm by the transistor filter's
+   own Gm3 and Gm4 cross admittances and gave each node the capacitance and conductance that made
+   its diagonal admittance equal the transistors'. The model's f0 was then sqrt(Gm3 Gm4 / C1 C2)
+   of the transistor filter, and model_f0 (0.03% at tt, -0.11 to 0.22% over the four corners)
+   compared the transistor filter with itself. The row tested nothing of the model. The scaling
+   and the node conductance are gone, and only the node capacitance beyond the model's own parts
+   is taken from the extracted core (step 3). The first cut's own figure for a model that kept
+   the schematic slice's gm read 2.4 to 2.9% below the transistor filter, outside the 2% of
+   model_f0, which the next note explains.
 
 Drawn input pairs stronger than the schematic's
-   A model built from the schematic slice alone put f0 2.4 to 2.9% below the transistor filter at
-   the four corners, outside the 2% of model_f0. The cross admittances of the extracted core read
-   175.9 uS for three slices at tt (58.6 uS each) against 57.1 uS for the schematic slice, and
-   175.1 uS at 1 MHz (hand runs of the bench's node decks), so the difference is in the devices
-   rather than the wiring. The core draws each input device as two halves in its common-centroid
-   quad (2 x 1.49 um for pair A, 2 x 0.99 um for pair B), while the schematic has one device of
-   2.98 um and one of 1.98 um. The kit's model makes the narrow halves stronger: the schematic
-   slice with its pairs split the same way, each half with the extracted junction areas, read
-   58.2 uS at tt (hand run of the bench's slice deck), which is most of the difference. LVS merges
-   the halves, so it passes either way. The model takes the drawn slices' gm through the ratio
-   above. Once the schematic draws the halves, the gm bench (gm_gain) and the characterisation
-   will follow the drawn slice and the ratio should fall to under 1.01.
+   The core draws each input device as two halves in its common-centroid quad (2 x 1.49 um for
+   pair A, 2 x 0.99 um for pair B), and the kit's model makes the narrow halves stronger. With
+   one device of 2.98 um and one of 1.98 um in the schematic, the drawn slices had 2.5 to 2.8%
+   more gm than the characterised one (cross admittances of the extracted core, 175.9 uS for three
+   slices at tt against 57.1 uS per schematic slice). xschem/gm_slice.sch now draws each input
+   device as its two halves, each with the extracted junction areas (0.5066 um2 and 3.66 um for a
+   pair A half, 0.3366 um2 and 2.66 um for a pair B half). No other device of the slice is split in
+   the core. The characterised gm at code 32 and tt rose from 57.1 to 58.2 uS, and the drawn gm
+   ratio fell from 1.027 to 1.008. LVS of the core (``signoff run signoff/firgmcal_core.toml
+   --only lvs -j 2 --out build/signoff/model2-lvs``) matches, 627 devices and 39 ports. gm_gain
+   on the schematic slice reads 49.19 dB at ss_hot (``--out build/signoff/model2-gm``) and
+   52.47 dB at tt (``--out build/signoff/model2-gm-tt``), against at least 48 dB. xschem/load.sch
+   still draws the load's input pairs whole. It only serves LVS, which merges the halves.
 
-Negative output conductance at 15 MHz
+Low Q of the model
    The real part of the slice's output admittance at 15 MHz is negative (-0.09 uS at code 32, tt),
-   while at 1 MHz it gives ro of 20.5 Mohm. The cause was not traced. With ro from 1 MHz and no
-   node conductance the model's Q was 2.72 against 2.93 at tt. The node conductance of step 4
-   (-2.0 to -2.7 uS on node 1, -1.2 to -1.6 uS on node 2) takes up the difference at code 32.
+   while at 1 MHz it gives ro of 20.5 Mohm. Without the fitted node conductance of the first cut,
+   the model's Q is 6 to 9% below the transistors' at the four corners. The -0.09 uS is far too
+   small to explain that, so the difference probably lies in the drawn slices' own phase, on which
+   the lead resistors were sized. Q has no row of its own, and the cause was not traced.
 
 Slice mismatch in the gm bench
    ``signoff sim signoff/firgmcal.toml gm --corner tt --samples 30 -j 1`` voided 15 of its 30
@@ -1186,44 +1204,46 @@ Slice mismatch in the gm bench
 Model records
 -------------
 
-``make records-model`` at commit ac7eca1 runs the three benches of records/firgmcal_model.toml
+``make records-model`` at commit f0b2b06 runs the three benches of records/firgmcal_model.toml
 through ``signoff sim`` (run folders build/records/codes_C, build/records/linearity and
 build/records/spread) and writes its tables into doc/records/. Each bench builds the model as the
-model bench does, at its own corner, and then simulates only the model. The run took 10.6 minutes
-and 12.4 CPU minutes, and every bench completed. The extra node capacitance and conductance are
-those of code 32 at every code.
+model bench does, at its own corner, and then simulates only the model. The run took 11.7 minutes
+and 13.7 CPU minutes, and every bench completed. The extra node capacitance is that of code 32 at
+every code.
 
 Code sweep
    model_codes_C.csv holds f0, Q and the gain at f0 of the model filter at each code 0 to 63. The
-   code at which the model reaches 15 MHz lies close to the code that the transistor circuit
-   calibrates to in the CI run of 68691e8.
+   code at which the model reaches 15 MHz lies 0.4 to 2.3 codes from the code that the transistor
+   circuit calibrates to in the CI run of 68691e8. The model's f0 lies 0.6 to 1.0% below the
+   transistors' (Model, above), so its code lies above the calibrated one except at ss_cold.
 
    =======  ===========  ============  ============  ================  ===========  ==============
    corner   f0 code 0    f0 code 63    Q             gain at f0        model code   calibrated
             MHz          MHz                         dB                at 15 MHz    code (CI)
    =======  ===========  ============  ============  ================  ===========  ==============
-   tt       9.78         19.38         2.68 to 3.34  -1.02 to 0.92     27.8         27
-   ss_hot   8.01         15.76         2.71 to 3.44  -0.87 to 1.21     54.0         55
-   ss_cold  9.25         18.08         2.48 to 3.12  -1.60 to 0.39     35.0         37
-   ff_cold  11.47        22.76         2.78 to 3.41  -0.74 to 1.04     14.6         13
+   tt       9.68         19.25         2.56 to 3.01  -1.39 to 0.02     28.7         27
+   ss_hot   7.92         15.64         2.56 to 2.98  -1.38 to -0.03    55.4         55
+   ss_cold  9.16         17.97         2.39 to 2.84  -1.93 to -0.42    35.8         37
+   ff_cold  11.35        22.59         2.68 to 3.12  -1.07 to 0.26     15.3         13
    =======  ===========  ============  ============  ================  ===========  ==============
 
 Linearity
-   model_linearity_tt.csv holds the third harmonic of the model filter at code 28 (the model's code
+   model_linearity_tt.csv holds the third harmonic of the model filter at code 29 (the model's code
    nearest 15 MHz at tt) for 15 MHz tones of 25 to 300 mVpp, each from 128 periods after 2 us of
-   settling, at reltol 1e-6. HD3 rises by 11.8 to 13.2 dB for each doubling of the input, about the
-   12 dB of a cubic term, from -108.6 dBc at 25 mVpp through -83.1 dBc at 100 mVpp to -64.8 dBc at
-   300 mVpp, and the gain at f0 moves by 0.005 dB. The tone bench read -91.4 dBc at 100 mVpp on the
+   settling, at reltol 1e-6. HD3 rises by 11.8 to 13.1 dB for each doubling of the input, about the
+   12 dB of a cubic term, from -108.9 dBc at 25 mVpp through -83.5 dBc at 100 mVpp to -65.1 dBc at
+   300 mVpp, and the gain at f0 moves by 0.011 dB. The tone bench read -91.4 dBc at 100 mVpp on the
    transistors (CI run of 68691e8, code 27). The model is pessimistic there because its g3 is the
    least-squares cubic over +-0.15 V, where the slice's fifth-order term weighs in. A fit over
-   +-0.05 V gives about half of that g3 at code 32 (hand fit of the bench's dc sweep at tt), which
-   would put HD3 at small amplitudes about 6 dB lower. That was not run.
+   +-0.05 V gave about half of that g3 at code 32 in the first cut (hand fit of the bench's dc sweep
+   at tt), which would put HD3 at small amplitudes about 6 dB lower. That was not run.
 
 Calibration spread
    model_spread_tt_sample_S.csv holds 200 draws (numpy seed 1) of the calibrated code and f0 in
    each of the two mismatch samples of the spread bench. The slices' gm sigma comes from 24 slices
-   on one bias in the same sample, simulated at 15 MHz: 1.02% in sample 1 and 1.25% in sample 2.
-   The gm bench was not used for it, because it voids half of its mismatch samples (Model,
+   on one bias in the same sample, simulated at 15 MHz: 0.71% in sample 1 and 1.01% in sample 2.
+   The first cut, whose schematic slice had its pairs whole, read 1.02 and 1.25% in the same
+   samples. The gm bench was not used for it, because it voids half of its mismatch samples (Model,
    above). The comparator's offset has the sigma of 1.29 mV at the StrongARM's inputs from the CI
    run of 68691e8, referred to the replica's step through the sampling network's 0.6 and Vref.
    Each draw gives each of the eight filter slices and the three replica slices its own gm factor
@@ -1237,12 +1257,12 @@ Calibration spread
    sample    slice gm    codes     f0 MHz          mean MHz   sd MHz   outside 14.25
              sigma                                                     to 15.75 MHz
    ========  ==========  ========  ==============  =========  =======  ==============
-   1         1.02%       25 to 30  14.62 to 15.44  15.07      0.155    0 of 200
-   2         1.25%       26 to 31  14.62 to 15.50  15.07      0.172    0 of 200
+   1         0.71%       28 to 32  14.74 to 15.37  15.07      0.121    0 of 200
+   2         1.01%       26 to 30  14.65 to 15.41  15.07      0.148    0 of 200
    ========  ==========  ========  ==============  =========  =======  ==============
 
    The mean lies 0.5% above 15 MHz, the share of a code step that the search leaves. The
-   transistor circuit spread twice as far over 30 samples (standard deviation 0.30 MHz in ``make
-   cal-mismatch`` at 8b76d39), and there f0 followed the chop loss (correlation -0.71, Thirty
-   mismatch samples, above), which the model does not have.
+   transistor circuit spread two to two and a half times as far over 30 samples (standard
+   deviation 0.30 MHz in ``make cal-mismatch`` at 8b76d39), and there f0 followed the chop loss
+   (correlation -0.71, Thirty mismatch samples, above), which the model does not have.
 
