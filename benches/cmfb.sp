@@ -45,6 +45,9 @@ vp3p nrp srp dc 0 ac {ur}
 vp3n nrn srn dc 0 ac {ur}
 ip3p 0 nrp dc 0 ac {ir}
 ip3n 0 nrn dc 0 ac {ir}
+* klu and a transient operating point: gmin and source stepping fail on this circuit and took
+* about 40 s for each of the twelve operating points. reset clears optran, so it follows the reset
+.option klu
 .control
 set num_threads=1
 let pm_deg = 1e3
@@ -69,49 +72,55 @@ foreach code 63 0
   else
     set current = 0
   end
+  alterparam code = $current
+  reset
+  optran 0 0 0 5n 2u 0
   foreach k 1 2 3
     if $k = 1
       set case = node1
-      set uname = u1
-      set iname = i1
       set node = n1p
       set probe = vp1p
+      set vplus = vp1p
+      set vminus = vp1n
+      set iplus = ip1p
+      set iminus = ip1n
     end
     if $k = 2
       set case = node2
-      set uname = u2
-      set iname = i2
       set node = n2p
       set probe = vp2p
+      set vplus = vp2p
+      set vminus = vp2n
+      set iplus = ip2p
+      set iminus = ip2n
     end
     if $k = 3
       set case = replica
-      set uname = ur
-      set iname = ir
       set node = nrp
       set probe = vp3p
+      set vplus = vp3p
+      set vminus = vp3n
+      set iplus = ip3p
+      set iminus = ip3n
     end
 
-    * voltage injection
-    alterparam code = $current
-    alterparam u1 = 0
-    alterparam u2 = 0
-    alterparam ur = 0
-    alterparam i1 = 0
-    alterparam i2 = 0
-    alterparam ir = 0
-    alterparam $uname = 1
-    reset
+    * voltage injection; the operating point stays from the last run, so only the first ac of
+    * a code solves it afresh
+    alter $vplus acmag = 1
+    alter $vminus acmag = 1
     ac dec 20 10 10g
     let vx = v($node)
     let ix = i($probe)
     set first = $curplot
 
     * current injection
-    alterparam $uname = 0
-    alterparam $iname = 1
-    reset
+    alter $vplus acmag = 0
+    alter $vminus acmag = 0
+    alter $iplus acmag = 1
+    alter $iminus acmag = 1
     ac dec 20 10 10g
+    alter $iplus acmag = 0
+    alter $iminus acmag = 0
     let t = -1/(1 - 1/(2*({$first}.ix*v($node) - {$first}.vx*i($probe)) + {$first}.vx + i($probe)))
     let tmag = mag(t)
     let tph = 180/pi*cph(t)
