@@ -111,7 +111,186 @@ Reset and calibration timing
    * - after done
      - code held, replica precharged, comparator powered down
 
-RESULTS_PLACEHOLDER
+Results
+-------
+
+Figures from the CI run of commit 27172c8 (``.ci/run`` on a clean clone, 2026-12-25). The view
+says what was simulated: "extracted" is the drawn core from its extraction with bias, DAC,
+divider, comparator and kit cells as schematics; "schematic" is the block's schematic alone;
+"model" is the Verilog-A filter against the extracted transistor filter; "RTL" and "routed" are the
+sequencer in Icarus and after the OpenROAD flow. Corners: tt (1.2 V, 27 C), ss_hot, ss_cold and
+ff_cold as in signoff/firgmcal.limits.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 31 14 11 11 11 11 11
+
+   * - figure
+     - limit
+     - view
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - f0 after calibration (MHz)
+     - 14.25 to 15.75
+     - extracted
+     - 14.87
+     - 15.08
+     - 15.24
+     - 14.74
+   * - f0 before calibration, code 32 (MHz)
+     - reported
+     - extracted
+     - 15.61
+     - 12.77
+     - 14.60
+     - 18.32
+   * - calibrated code
+     - 1 to 62
+     - extracted
+     - 27
+     - 55
+     - 37
+     - 13
+   * - cycles from reset release to done
+     - at most 100
+     - extracted
+     - 52
+     - 52
+     - 52
+     - 52
+   * - Q
+     - 2.4 to 3.6
+     - extracted
+     - 2.97
+     - 2.77
+     - 2.67
+     - 3.27
+   * - gain at f0, AC (dB)
+     - -1.5 to 1.5
+     - extracted
+     - -0.02
+     - -0.62
+     - -0.89
+     - 0.77
+   * - gain at f0, 15 MHz tone (dB)
+     - -1.5 to 1.5
+     - extracted
+     - -0.06
+     - -0.64
+     - -0.93
+     - 0.69
+   * - HD3, 100 mVpp at 15 MHz (dBc)
+     - at most -35
+     - extracted
+     - -91.4
+     - -74.6
+     - -98.2
+     - -79.2
+   * - supply power at the calibrated code (mW)
+     - at most 1.2 at tt
+     - extracted
+     - 1.068
+     - 1.481
+     - 1.128
+     - 0.872
+   * - gain at f0 at code 32 (dB)
+     - -1.5 to 1.5
+     - extracted
+     - -0.16
+     - -0.25
+     - -0.79
+     - 0.26
+   * - model f0 against transistors, code 32 (%)
+     - -2 to 2
+     - model
+     - -0.82
+     - -0.68
+     - -0.61
+     - -1.00
+   * - slice intrinsic gain, worst of codes 0 and 63 (dB)
+     - at least 48
+     - schematic
+     - 52.5
+     - 49.2
+     - 52.5
+     - 53.4
+   * - DAC span, code 63 over code 0
+     - at least 2.8
+     - schematic
+     - 3.74
+     - 3.72
+     - 3.73
+     - 3.76
+   * - CMFB phase margin, worst loop and code (deg)
+     - at least 45
+     - extracted
+     - 58.7
+     - 59.4
+     - 60.7
+     - 57.0
+   * - common-mode error at start-up (mV)
+     - at most 25
+     - extracted
+     - 24.8
+     - 9.8
+     - 17.2
+     - 22.0
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 20 12 23
+
+   * - figure
+     - limit
+     - view
+     - result
+   * - f0 after calibration, 8 fixed-seed mismatch samples at tt (MHz)
+     - 14.25 to 15.75
+     - extracted
+     - 14.40 to 15.06 (codes 23 to 29)
+   * - comparator offset sigma, 30 samples at tt (mV)
+     - at most 2
+     - schematic
+     - 1.29
+   * - failed checks of the sequencer's testbench
+     - 0
+     - RTL
+     - 0 of 41536
+   * - unknown outputs after reset
+     - 0
+     - RTL
+     - 0
+   * - worst setup slack, slow and fast corners, 5% derate (ns)
+     - at least 0
+     - routed
+     - 6.50
+   * - worst hold slack, slow and fast corners, 5% derate (ns)
+     - at least 0
+     - routed
+     - 0.196
+   * - detailed-routing violations
+     - 0
+     - routed
+     - 0
+
+Power is 1.068 mW at tt at the calibrated code, drawn from vdd by the whole circuit with the
+comparator powered down after done. The drawn core covers 0.103 mm2 (103072 um2), and the routed
+sequencer 218 cells with 3079 um2 of cell area. The stretch goal of f0 within 2% (14.7 to 15.3 MHz)
+is met at the four corners. Every one of the four planted faults (a shorted booster mirror in the
+slice, the sequencer's decision sense inverted, the model's output current doubled and pair A's
+well tied to vdd in the layout) is caught in the same run.
+
+.. image:: ac_response.png
+
+Frequency response at the calibrated code of each corner (extracted core, cal bench, CI run of
+27172c8).
+
+.. image:: calibration.png
+
+Calibration at tt (extracted core, cal bench, CI run of 27172c8): the replica's differential output
+in each bit's window, and the code with done.
 
 Calibration logic
 -----------------
@@ -176,7 +355,85 @@ fifth and strobe at the sixth, pre and sample rise again half a cycle later, and
 taken at the seventh. The strobes rise at edges 11, 19, 27, 35, 43 and 51 after the release, and
 done rises at edge 52.
 
-LOGIC_PLACEHOLDER
+The sequencer's self-checking testbench (tb/, ``make logic``) runs the RTL in Icarus around a
+behavioural loop whose replica step grows as the square root of the DAC current (22 + code) and
+whose comparator has an offset. It checks every target code from 0 to 63, targets between codes,
+offsets of half a step either side, both end stops with range_err, a reset in mid-search, the code
+and done held for 1000 cycles, and the 52 cycles of every search. A separate reset test fails on
+any unknown output after reset. In the CI run of 27172c8 the testbench reported no failure in
+41536 checks and the reset test no unknown output. The OpenROAD flow of the kit's platform
+(flow/, ``make flow``) routes the sequencer with no violation and leaves 6.50 ns of setup slack at
+the slow corner and 0.196 ns of hold slack at the fast corner with a 5% derate at 40 MHz.
+
+Model
+-----
+
+A Verilog-A slice (va/gm_slice.va, compiled by OpenVAF) stands for one slice with its CMFB. Its
+differential input passes one pole, which gives the slice's excess phase, and its outputs carry
+gm v - g3 v^3 (half into each side), with ro between the outputs, cin and cout to ground and an
+ideal common-mode hold in place of the CMFB. The model bench sets every slice parameter in each
+run from the schematic slice at the run's own corner (gm and its phase from Y21 at 15 MHz at nine
+codes, fitted against code, g3 from a dc sweep over +-0.15 V, ro at 1 MHz, cin and cout at
+15 MHz), builds the filter from spice/filter.spice with the same slice counts, and takes from the
+extracted core only the node capacitance that no slice carries (wiring, idle sampling networks,
+the rest of the load). The model's f0 at code 32 is compared with the transistor filter's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f0 model (MHz)
+     - f0 transistors (MHz)
+     - model_f0 (%)
+     - Q model
+     - Q transistors
+   * - tt
+     - 15.48
+     - 15.61
+     - -0.82
+     - 2.72
+     - 2.93
+   * - ss_hot
+     - 12.69
+     - 12.77
+     - -0.68
+     - 2.69
+     - 2.89
+   * - ss_cold
+     - 14.51
+     - 14.60
+     - -0.61
+     - 2.55
+     - 2.70
+   * - ff_cold
+     - 18.14
+     - 18.32
+     - -1.00
+     - 2.83
+     - 3.10
+
+Model bench of the CI run of 27172c8, at code 32.
+
+The curves below come from the model (``make records-model`` at commit f0b2b06, doc/records/).
+The model's f0 lies 0.6 to 1.0% below the transistors', its Q 6 to 9% below, and its HD3 is
+pessimistic against the transistors at 100 mVpp (-83.5 dBc against -91.4 dBc of the tone
+bench at tt), because g3 is a least-squares cubic over +-0.15 V.
+
+.. image:: tuning.png
+
+f0 and Q of the model filter against code at the four corners; the band is 15 MHz within 5%.
+
+.. image:: linearity.png
+
+HD3 of the model filter at tt (code 29) against the differential input amplitude at 15 MHz,
+from 128 periods after 2 us of settling; the line is the -35 dBc limit.
+
+Over 200 draws of slice and comparator mismatch in each of two mismatch samples (slice gm sigma
+0.71 and 1.01% from the records' own 24-slice deck, comparator offset sigma 1.29 mV), the model
+calibrated to f0 with a standard deviation of 0.12 and 0.15 MHz, no draw outside 14.25 to
+15.75 MHz. That is about half the spread of the transistor runs (0.30 MHz over 30 samples of
+``make cal-mismatch`` at commit 8b76d39, extracted core), because the model leaves out the
+systematic terms of the calibration.
 
 Noise
 -----
@@ -216,9 +473,28 @@ replica's slices are interleaved with Gm4's three. The node buses run below the 
 them stand the integrating capacitors (the replica's between node 2's), the three sampling
 networks and the replica's switches. Bias, DAC, divider, comparator and the logic are not drawn.
 
-LAYOUT_PLACEHOLDER
+In the CI run of 27172c8 the drawn core has no violation of the kit's KLayout DRC deck, matches
+its schematic in LVS, and carries 6461 fF of extracted wiring capacitance. The project's own
+scripts find no violation of the kit's latch-up rule LU.b or of the spacing beside wide lines.
+The plot is made by ``make plot``.
 
 Known limitations
 -----------------
 
-LIMITS_PLACEHOLDER
+- The gain at f0 of the drawn core at code 32 (core_gain_at_f0, -0.79 to 0.26 dB) is simulated
+  with bias, DAC and divider as schematics, and signoff's analog configuration does not accept a
+  row on a partly drawn circuit, so the row stays open in signoff/pending with a 'tool:' reason.
+- Bias, DAC, divider, comparator and the sequencer are not drawn. The routed sequencer was not
+  checked by DRC, LVS or a gate-level simulation.
+- The slice's intrinsic gain at code 63 at ss_hot is 49.2 dB, above the 48 dB limit but below the
+  51 dB of the design review.
+- The precharge start point exceeded 10 mV of error in 2 of 30 mismatch samples (11.9 and
+  11.0 mV); the sampling network measures the step from the actual start, so f0 stayed inside.
+- The common-mode error at start-up is 24.8 mV at tt against 25 mV.
+- The model's Q lies 6 to 9% below the transistors' and its HD3 is pessimistic. Its f0 lies 0.6 to
+  1.0% low.
+- Noise is an estimate from .noise with the code held, not a periodic noise analysis.
+- The crossings of the ranges (1.14 V, 0 and 85 C, passives against transistors) and the thirty
+  mismatch samples were run at commit 8b76d39, before the schematic slice's input devices were
+  split into the halves that the core draws; the extracted core they simulated is unchanged.
+- The CI run takes 37.4 minutes, over the 35 minutes that CI aims at.

@@ -902,6 +902,35 @@ CI time
    deck with a 1 ns step limit took 397 s in place of 474 s, but read 24.84 mV against 24.78 mV
    with 25 mV allowed, and it has no fallback run.
 
+   With the model, logic and flow benches and their faults added, the clean-clone CI run of
+   11de3ae took 43.3 minutes (2599 s) and signed off both configurations as before (firgmcal
+   SIGNOFF PASS, 21 of 21 rows; firgmcal_core open only on its 'tool:' row). The spec group of
+   firgmcal took 2024 s, its faults 286 s (the model fault reruns the model bench, 134 to 192 s,
+   at four corners), and firgmcal_core, run after it, about 250 s. The run folders' spans showed
+   what ngspice's analysis time had hidden: the cmfb bench took 422 to 603 s a corner, not the 47
+   to 60 s that its log reported, because each of its twelve ac analyses solved the operating
+   point again with gmin stepping failing and source stepping after it, and only the last analysis
+   is timed in the log. The comparator's thirty samples likewise took 15 minutes of run time, not
+   0.35. benches/cpu_times.py now reports each run's span beside the analysis time.
+
+   Two changes followed. The cmfb deck runs under klu, takes its operating point from a transient
+   (optran) in place of the failing stepping, and alters the ac excitations in place (``signoff sim ... cmfb``: 184 s at tt,
+   about 180 s at ss_hot and 259 s at ff_cold by hand, phase margins within 0.07 deg of the CI
+   run). ngspice still solves the operating point before every ac, so the twelve solutions
+   remain, each shorter. .ci/run also runs the two configurations side by side, each into its own log, so that
+   the drawn core's checks no longer follow the whole circuit's.
+
+   The clean-clone CI run of 27172c8 with both changes took 37.4 minutes (2241 s), with the same
+   figures as the run of 11de3ae except the cmfb phase margins (within 0.07 deg): the spec group
+   of firgmcal 1868 s in place of 2024 s, its faults 244 s, and firgmcal_core finished within the
+   first seven minutes of the spec group. The cmfb runs took 216 to 269 s a corner. Not met: 2.4 minutes
+   over the 35 minutes. What is left is ordered by the rows of the locked limits: the four
+   start-up runs (456 to 504 s) start last, after the eight mismatch samples of cal, and end the
+   group with half the cores idle; the fault of the model reruns the model bench two corners at a
+   time (139 s at tt), of which three operating points of the transistor filter take most; and the
+   eight mismatch samples of cal each run the ac at code 32 that only the corners' stretch row
+   reads. None of these was changed in this cut.
+
 Thirty mismatch samples
    ``make cal-mismatch`` at commit 8b76d39 (``signoff sim signoff/firgmcal.toml cal --corner tt
    --samples 30 -j 8``, extracted core, the other blocks schematic, seeds 1 to 30) gave a figure

@@ -10,6 +10,7 @@ from pathlib import Path
 import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
+import matplotlib.ticker
 import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -37,6 +38,9 @@ def ac_response(run, out):
         axes.semilogx(table["frequency"].real / 1e6, 20 * np.log10(np.abs(table["h"])),
                       label=f"{corner}, code {code}")
     axes.set_xlim(2, 80)
+    axes.set_xticks([2, 5, 10, 15, 20, 50, 80])
+    axes.xaxis.set_major_formatter(matplotlib.ticker.ScalarFormatter())
+    axes.xaxis.set_minor_formatter(matplotlib.ticker.NullFormatter())
     axes.set_ylim(-30, 5)
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("gain (dB)")

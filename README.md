@@ -24,60 +24,74 @@ It is meant to need no production trim.
 
 ## Results
 
-Figures from the CI run of commit 68691e8 (`.ci/run` on a clean clone with an empty HOME). Every
-bench that holds the core simulates its extracted netlist; bias, DAC, divider, comparator and the
-kit cells are schematics, and the gm bench (gm_gain) simulates one slice from its schematic. No figure comes from a model. A row not met or not measured is listed, with
-its reason, in signoff/pending.
+Figures from the CI run of commit 27172c8 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25).
+Every bench that holds the core simulates its extracted netlist; bias, DAC, divider, comparator and
+the kit cells are schematics, and the gm bench (gm_gain) simulates one slice from its schematic.
+model_f0 compares the Verilog-A model filter with the transistor filter on the extracted core.
+signoff/firgmcal.toml ends in SIGNOFF PASS with all 21 rows met and its three faults caught;
+signoff/firgmcal_core.toml ends in SIGNOFF OPEN on its one 'tool:' row (Drawn core, below).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
 | main_corners, tone.gain_db (dB) | -1.5 to 1.5 | -0.06 | -0.64 | -0.93 | 0.69 | met |
-| f0_calibrated, cal.f0_mhz (MHz) | 14.25 to 15.75 | 14.88 | 15.08 | 15.24 | 14.74 | met |
+| f0_calibrated, cal.f0_mhz (MHz) | 14.25 to 15.75 | 14.87 | 15.08 | 15.24 | 14.74 | met |
+| f0_stretch (stretch), cal.f0_mhz (MHz) | 14.7 to 15.3 | 14.87 | 15.08 | 15.24 | 14.74 | met |
+| f0_uncalibrated (stretch), cal.f0_uncal_mhz (MHz) | reported | 15.61 | 12.77 | 14.60 | 18.32 | |
 | cal_code, cal.code | 1 to 62 | 27 | 55 | 37 | 13 | met |
 | cal_cycles, cal.cycles | at most 100 | 52 | 52 | 52 | 52 | met |
-| q_calibrated, cal.q | 2.4 to 3.6 | 2.97 | 2.77 | 2.66 | 3.27 | met |
-| gain_at_f0, cal.gain_db (dB) | -1.5 to 1.5 | -0.04 | -0.63 | -0.90 | 0.75 | met |
+| q_calibrated, cal.q | 2.4 to 3.6 | 2.97 | 2.77 | 2.67 | 3.27 | met |
+| gain_at_f0, cal.gain_db (dB) | -1.5 to 1.5 | -0.02 | -0.62 | -0.89 | 0.77 | met |
 | hd3, tone.hd3_dbc (dBc) | at most -35 | -91.4 | -74.6 | -98.2 | -79.2 | met |
 | power_typical, cal.power_mw (mW) | at most 1.2 | 1.068 | | | | met |
-| gm_gain, gm.gain_db (dB), worst | at least 48 | | 49.2 | | | met |
-| dac_span, dac.span, worst | at least 2.8 | | 3.72 | | | met |
-| cmfb_phase_margin, cmfb.pm_deg (deg), worst | at least 45 | | | | 57.1 | met |
-| startup_common_mode, startup.cm_error_mv (mV), worst | at most 25 | 24.8 | | | | met |
+| model_f0, model.f0_error_pct (%) | -2 to 2 | -0.82 | -0.68 | -0.61 | -1.00 | met |
+| gm_gain, gm.gain_db (dB) | at least 48 | 52.5 | 49.2 | 52.5 | 53.4 | met |
+| dac_span, dac.span | at least 2.8 | 3.74 | 3.72 | 3.73 | 3.76 | met |
+| cmfb_phase_margin, cmfb.pm_deg (deg) | at least 45 | 58.7 | 59.4 | 60.7 | 57.0 | met |
+| startup_common_mode, startup.cm_error_mv (mV) | at most 25 | 24.8 | 9.8 | 17.2 | 22.0 | met |
 
 | row | limit | result | status |
 |---|---|---|---|
-| f0_mismatch, cal.f0_mhz over 8 fixed-seed samples at tt (MHz) | 14.25 to 15.75 | 14.41 to 15.06, codes 23 to 29, 8 of 8 inside | met |
+| f0_mismatch, cal.f0_mhz over 8 fixed-seed samples at tt (MHz) | 14.25 to 15.75 | 14.40 to 15.06, codes 23 to 29, 8 of 8 inside | met |
 | comparator_offset, comp.offset_mv sigma over 30 samples at tt (mV) | at most 2 | 1.29 | met |
+| logic_bench, logic.failures (RTL in Icarus, 41536 checks) | 0 | 0 | met |
+| logic_reset, logic.reset_unknowns (RTL in Icarus) | 0 | 0 | met |
+| flow_setup_slack, flow.setup_slack_ns, worst of slow and fast (ns) | at least 0 | 6.50 (slow) | met |
+| flow_hold_slack, flow.hold_slack_ns, worst of slow and fast (ns) | at least 0 | 0.196 (fast) | met |
+| flow_routing, flow.route_violations | 0 | 0 | met |
 
-The model, logic and flow rows are not built yet and stay in signoff/pending.
+The routed cal_logic has 218 cells and 3079 um2 of cell area. The faults booster_mirror_short
+(gm_gain), cal_logic_cmp_sense (logic_bench) and model_output_current_doubled (model_f0) are caught
+in the same run, and pair_a_well_to_vdd is caught by LVS of firgmcal_core.
 
-### CPU time of the benches
+### CI time and CPU time of the benches
 
-From the same run, summed from ngspice's analysis time in every run folder by benches/cpu_times.py.
+The whole of `.ci/run` took 37.4 minutes of wall time on 8 cores (2241 s): the spec group of
+firgmcal 1868 s, its faults 244 s, with firgmcal_core run beside them. That is over the 35 minutes
+that CI aims at, and the attempts so far are in doc/design_notes.rst (CI time).
 
-| bench | runs | CPU minutes |
-|---|---|---|
-| cal | 12 | 113.0 |
-| tone | 4 | 31.8 |
-| startup | 4 | 28.5 |
-| cmfb | 4 | 2.8 |
-| dac | 4 | 0.6 |
-| comp | 30 | 0.3 |
-| gm | 4 | 0.05 |
-| total | | 177.0 |
+The run minutes below are the spans of each run folder (first file to last), which on one thread
+count the operating points that ngspice's own analysis time leaves out; both are from
+benches/cpu_times.py on the same run, with eight runs sharing the cores most of the time.
 
-The whole of `.ci/run` took 33.2 minutes of wall time on 8 cores (1991 s), the spec group of
-firgmcal 31.1 minutes (1863 s). tone took 456 to 508 CPU seconds a corner. The cal, tone and
-start-up transients run at reltol 1e-3 with a 1 ns (start-up 0.5 ns) largest step; a cal or tone
-transient that ngspice stops with "timestep too small" runs once more at reltol 1e-4 and 0.5 ns,
-and the bench prints transient_fallbacks (0 in all 16 runs of this one).
+| bench | runs | run minutes | ngspice analysis minutes |
+|---|---|---|---|
+| cal | 12 | 115.1 | 112.1 |
+| tone | 4 | 37.9 | 37.5 |
+| startup | 4 | 31.5 | 31.3 |
+| cmfb | 4 | 15.6 | 7.7 |
+| comp | 30 | 14.5 | 0.3 |
+| model | 4 | 9.3 | 6.3 |
+| flow | 1 | 1.4 | |
+| gm | 4 | 1.1 | 0.1 |
+| dac | 4 | 0.8 | 0.7 |
+| logic | 1 | 0.0 | |
+| total | | 227.1 | 195.9 |
 
-The CI run of commit 5699b4b, whose benches differ from 68691e8 only in how the transient settings
-are written, gave the same figures to the last printed digit but took 38.1 minutes (2285 s; spec
-group 2141 s) and 207 CPU minutes (cal 133, tone 40, startup 31), with tone at 564 to 637 CPU
-seconds a corner. The same runs vary by about a fifth in CPU time on this machine, so the 35
-minutes of wall time and the 10 CPU minutes a tone corner of R10 are met in one run and missed in
-the other: not met with margin.
+tone took 9.0 to 10.1 run minutes a corner (ff_cold 10.1) with the cores shared, so the 10
+minutes a tone corner of the design review (R10) are not met with margin either. The cal, tone and start-up transients run at reltol
+1e-3 with a 1 ns (start-up 0.5 ns) largest step; a cal or tone transient that ngspice stops with
+"timestep too small" runs once more at reltol 1e-4 and 0.5 ns, and the bench prints
+transient_fallbacks (0 in all 16 runs of this one).
 
 ## Drawn core
 
@@ -87,49 +101,53 @@ replica's slices), between two edges of shorted dummy devices that LVS drops. Ea
 CMFB, its two input pairs as common-centroid quads in wells tied to their common sources, and bias and
 supply lines that run through to the next slice. The node buses run below the row, and below them
 stand the integrating capacitors (the replica's between node 2's), the three sampling networks and
-the replica's switches. The drawn area is 0.103 mm2 (core.area_um2 = 103070 in the CI run of 68691e8).
+the replica's switches. The drawn area is 0.103 mm2 (core.area_um2 = 103072 in the CI run of 27172c8).
 
-Figures from `signoff run signoff/firgmcal_core.toml --only drc,lvs,pex,faults` and from `signoff sim
-signoff/firgmcal_core.toml response --corner CORNER`, on the extracted core and, with --schematic, on
-its schematic. Bias, DAC and divider are schematics in both.
+Figures from signoff/firgmcal_core.toml in the CI run of 27172c8, on the extracted core. Bias, DAC
+and divider are schematics in its response deck.
 
 | check | result |
 |---|---|
 | DRC, the kit's KLayout deck | no violation |
-| LVS against build/lvs/core.spice | match (CI run of 68691e8) |
-| LU.b, the project's own script (`make rules`) | no violation, 188 N+ areas in p-well and 12 ties (`make test` in the CI run of 68691e8) |
+| LVS against build/lvs/core.spice | match |
+| LU.b, the project's own script (`make rules`, run by `make test`) | no violation, 188 N+ areas in p-well and 12 ties |
 | wide-line spacing, the project's own script (`make rules`) | no violation on Metal1 to Metal5 (no TopMetal2 drawn) |
-| extraction | 6780 fF of wiring capacitance, from an extraction before the chopo and chopob ports were added; not measured again |
+| extraction | 6461 fF of wiring capacitance (core.wiring_fF) |
 | fault pair_a_well_to_vdd | caught by LVS |
 
 core_gain_at_f0 (response deck, code 32, extracted core with schematic bias, DAC and divider) read
--0.79 dB at ss_cold to 0.26 dB across the four corners in the CI run of 68691e8, inside -1.5 to
-1.5 dB; signoff still fails the row because bias, DAC and divider have no layout, which is listed
-in signoff/pending with a 'tool:' reason.
+-0.16, -0.25, -0.79 and 0.26 dB at tt, ss_hot, ss_cold and ff_cold, inside -1.5 to 1.5 dB. signoff
+still fails the row because bias, DAC and divider have no layout, which is listed in
+signoff/pending with a 'tool:' reason.
 
 ## State of the design
 
-Every block is a first cut on transistors, and the core is drawn (layout/core.tcl) and simulated from
-its extraction. The comparison is made in the charge domain on a StrongARM, the replica's output
+Every block of the specification is built: the circuit on transistors with its core drawn and
+simulated from its extraction, the Verilog-A model with its agreement row, the sequencer's
+self-checking bench, reset test and OpenROAD flow, and the four faults. doc/datasheet.rst is the
+reference manual. The comparison is made in the charge domain on a StrongARM, the replica's output
 chopper lags its input chopper through two kit delay cells, the comparator is powered down after
 done, and k is 0.2175 (doc/design_notes.rst, k terms). In the CI run above the circuit calibrates to
-14.74 to 15.24 MHz at the four corners and 14.41 to 15.06 MHz over eight mismatch samples.
+14.74 to 15.24 MHz at the four corners and 14.40 to 15.06 MHz over eight mismatch samples.
 
 Run once outside CI and recorded in doc/design_notes.rst: `make crossings` at commit 8b76d39 (ff at
 1.14 V and 85 C, ss with the passives' bcs corner, ff with their wcs corner, each block's shortest
 bench and cal on the extracted core with the other blocks schematic; every row met, f0 14.75 to
-15.06 MHz) and `make cal-mismatch` at 8b76d39 (extracted core, 30
-samples, all inside 14.25 to 15.75 MHz: 14.41 to 15.72 MHz, standard deviation 0.30 MHz; samples
-10 and 19 stopped there at a bench check and at a timestep stop, and were run again by hand after
-the benches were mended, as the notes say).
+15.06 MHz), `make cal-mismatch` at 8b76d39 (extracted core, 30 samples, all inside 14.25 to
+15.75 MHz: 14.41 to 15.72 MHz, standard deviation 0.30 MHz; samples 10 and 19 stopped there at a
+bench check and at a timestep stop, and were run again by hand after the benches were mended, as
+the notes say), `make records-model` at f0b2b06 (doc/records/) and `make noise` at 04dee03. The
+crossings and the thirty mismatch samples were run before the schematic slice's input devices were
+split into the halves that the core draws (f0b2b06), which changes the schematic slice only; they
+were not run again.
 
-Known misses: the slices' gain at code 63 at ss_hot is 49.2 dB (slice schematic, CI run above),
-above the 48 dB of gm_gain but under the 51 dB the review asked for; the precharge start error
-exceeded 10 mV in 2 of the 30 mismatch samples of `make cal-mismatch` (11.9 and 11.0 mV, extracted
-core); startup_common_mode is met with 0.2 mV to spare at tt (24.8 mV against 25, extracted core,
-CI run above). Not built yet: the Verilog-A model, the logic's bench, reset test and flow, their faults and
-the datasheet, all in signoff/pending. doc/design_notes.rst records each failure met and its
-cause, and doc/design_review.rst the review of the plan.
+Known misses: the CI time is 37.4 minutes against the 35 that CI aims at (Results). The slices'
+gain at code 63 at ss_hot is 49.2 dB (slice schematic, CI run above), above the 48 dB of gm_gain
+but under the 51 dB the review asked for; the precharge start error exceeded 10 mV in 2 of the 30
+mismatch samples of `make cal-mismatch` (11.9 and 11.0 mV, extracted core); startup_common_mode is
+met with 0.2 mV to spare at tt (24.8 mV against 25, extracted core, CI run above).
+doc/design_notes.rst records each failure met and its cause, and doc/design_review.rst the review
+of the plan.
 
 ## Ports
 
