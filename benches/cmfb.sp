@@ -1,7 +1,6 @@
 common-mode loop gain of node 1, node 2 and the replica in the core, by tian's method at codes 0 and 63
 
 .param code=63
-.param u1=0 i1=0 u2=0 i2=0 ur=0 ir=0
 
 vsupply vdd 0 {vdd}
 * dac from the 10 ua bench reference at .param code
@@ -32,19 +31,19 @@ vchopb chopb 0 {vdd}
 xdut vdd 0 inp inn n1p n1n n2p n2n s1p s1n s2p s2n nrp nrn srp srn topp topn
 + vbp vbpc vbnc vbn vcm vcmr vcm vcm vrst vrefp vrefn prep pren pre preb sample sampleb chop chopb chop chopb core
 
-* loop probes between each node and its cmfb sense ports, zero unless the case is measured
-vp1p n1p s1p dc 0 ac {u1}
-vp1n n1n s1n dc 0 ac {u1}
-ip1p 0 n1p dc 0 ac {i1}
-ip1n 0 n1n dc 0 ac {i1}
-vp2p n2p s2p dc 0 ac {u2}
-vp2n n2n s2n dc 0 ac {u2}
-ip2p 0 n2p dc 0 ac {i2}
-ip2n 0 n2n dc 0 ac {i2}
-vp3p nrp srp dc 0 ac {ur}
-vp3n nrn srn dc 0 ac {ur}
-ip3p 0 nrp dc 0 ac {ir}
-ip3n 0 nrn dc 0 ac {ir}
+* loop probes between each node and its cmfb sense ports, their ac set by the case measured
+vp1p n1p s1p dc 0 ac 0
+vp1n n1n s1n dc 0 ac 0
+ip1p 0 n1p dc 0 ac 0
+ip1n 0 n1n dc 0 ac 0
+vp2p n2p s2p dc 0 ac 0
+vp2n n2n s2n dc 0 ac 0
+ip2p 0 n2p dc 0 ac 0
+ip2n 0 n2n dc 0 ac 0
+vp3p nrp srp dc 0 ac 0
+vp3n nrn srn dc 0 ac 0
+ip3p 0 nrp dc 0 ac 0
+ip3n 0 nrn dc 0 ac 0
 * klu and a transient operating point: gmin and source stepping fail on this circuit and took
 * about 40 s for each of the twelve operating points. reset clears optran, so it follows the reset
 .option klu
@@ -80,7 +79,6 @@ foreach code 63 0
       set case = node1
       set node = n1p
       set probe = vp1p
-      set vplus = vp1p
       set vminus = vp1n
       set iplus = ip1p
       set iminus = ip1n
@@ -89,7 +87,6 @@ foreach code 63 0
       set case = node2
       set node = n2p
       set probe = vp2p
-      set vplus = vp2p
       set vminus = vp2n
       set iplus = ip2p
       set iminus = ip2n
@@ -98,15 +95,13 @@ foreach code 63 0
       set case = replica
       set node = nrp
       set probe = vp3p
-      set vplus = vp3p
       set vminus = vp3n
       set iplus = ip3p
       set iminus = ip3n
     end
 
-    * voltage injection; the operating point stays from the last run, so only the first ac of
-    * a code solves it afresh
-    alter $vplus acmag = 1
+    * voltage injection; ac solves the operating point again each time, only the reset is saved
+    alter $probe acmag = 1
     alter $vminus acmag = 1
     ac dec 20 10 10g
     let vx = v($node)
@@ -114,7 +109,7 @@ foreach code 63 0
     set first = $curplot
 
     * current injection
-    alter $vplus acmag = 0
+    alter $probe acmag = 0
     alter $vminus acmag = 0
     alter $iplus acmag = 1
     alter $iminus acmag = 1

@@ -60,7 +60,7 @@ def read_table(path, columns):
     return table
 
 
-def _checked_arrays(*arrays):
+def checked_arrays(*arrays):
     arrays = [np.asarray(array) for array in arrays]
     length = len(arrays[0])
     for array in arrays:
@@ -74,7 +74,7 @@ def _checked_arrays(*arrays):
 def fit_bandpass(freq_hz, response_complex, min_points=5):
     """Fit H = G (s w0/Q) / (s^2 + s w0/Q + w0^2) near the largest peak of an
     .ac response. Returns f0_hz, q and the gain at f0 in dB."""
-    freq, response = _checked_arrays(freq_hz, response_complex)
+    freq, response = checked_arrays(freq_hz, response_complex)
     freq = freq.astype(float)
     response = response.astype(complex)
     if len(freq) < min_points:
@@ -148,7 +148,7 @@ def _lagrange_cubic(time, signal, points):
 def tone(time_s, signal, freq_hz, cycles, samples_per_cycle=64):
     """Fundamental amplitude, phase (degrees, against cos 2 pi f t on the
     simulation time) and third harmonic of the last cycles periods."""
-    time, values = _checked_arrays(time_s, signal)
+    time, values = checked_arrays(time_s, signal)
     time = time.astype(float)
     values = values.astype(float)
     if freq_hz <= 0:

@@ -3,6 +3,8 @@ from typing import NamedTuple
 
 import numpy as np
 
+import measure
+
 
 class CodeFit(NamedTuple):
     coefficients: tuple
@@ -19,14 +21,7 @@ class Cubic(NamedTuple):
 
 
 def _finite(*arrays):
-    arrays = [np.asarray(array, dtype=float) for array in arrays]
-    length = len(arrays[0])
-    for array in arrays:
-        if array.ndim != 1 or len(array) != length:
-            raise ValueError("arrays must be one-dimensional and of equal length")
-        if not np.all(np.isfinite(array)):
-            raise ValueError("non-finite value in data")
-    return arrays
+    return measure.checked_arrays(*(np.asarray(array, dtype=float) for array in arrays))
 
 
 def fit_code(codes, values, degree=2):

@@ -1,5 +1,6 @@
 import math
 
+import cal
 import measure
 import testbench as tb
 
@@ -39,7 +40,7 @@ def main():
                                              tb.OP_FAST, tb.OP_FALLBACK, "with the stepping first")
     tb.need(values, ["onoise_total"], "noise")
     spectrum = measure.read_table(env["dir"] / "noise.dat", ["frequency", "onoise_spectrum"])
-    _, fit, _ = response_at_code(env)
+    _, fit, _ = cal.response(env, CODE)
 
     frequency = spectrum["frequency"].real
     density = spectrum["onoise_spectrum"].real
@@ -54,13 +55,6 @@ def main():
     signal = 0.1 / 2 / math.sqrt(2) * gain
     print(f"snr_db = {20 * math.log10(signal / values['onoise_total']):.1f}")
     print(f"op_fallbacks = {fallbacks}")
-
-
-def response_at_code(env):
-    values, fallbacks = tb.run_ac(env, CODE)
-    tb.need(values, ["ac_points"], f"ac{CODE}")
-    table = measure.read_table(env["dir"] / f"ac{CODE}.dat", ["frequency", "h"])
-    return values, measure.fit_bandpass(table["frequency"].real, table["h"]), fallbacks
 
 
 if __name__ == "__main__":
