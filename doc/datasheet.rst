@@ -114,7 +114,7 @@ Reset and calibration timing
 Results
 -------
 
-Figures from the CI run of commit 27172c8 (``.ci/run`` on a clean clone, 2026-12-25). The view
+Figures from the CI run of commit b663a2f (``.ci/run`` on a clean clone, 2026-12-25). The view
 says what was simulated: "extracted" is the drawn core from its extraction with bias, DAC,
 divider, comparator and kit cells as schematics; "schematic" is the block's schematic alone;
 "model" is the Verilog-A filter against the extracted transistor filter; "RTL" and "routed" are the
@@ -285,11 +285,11 @@ well tied to vdd in the layout) is caught in the same run.
 .. image:: ac_response.png
 
 Frequency response at the calibrated code of each corner (extracted core, cal bench, CI run of
-27172c8).
+b663a2f).
 
 .. image:: calibration.png
 
-Calibration at tt (extracted core, cal bench, CI run of 27172c8): the replica's differential output
+Calibration at tt (extracted core, cal bench, CI run of b663a2f): the replica's differential output
 in each bit's window, and the code with done.
 
 Calibration logic
@@ -360,7 +360,7 @@ behavioural loop whose replica step grows as the square root of the DAC current 
 whose comparator has an offset. It checks every target code from 0 to 63, targets between codes,
 offsets of half a step either side, both end stops with range_err, a reset in mid-search, the code
 and done held for 1000 cycles, and the 52 cycles of every search. A separate reset test fails on
-any unknown output after reset. In the CI run of 27172c8 the testbench reported no failure in
+any unknown output after reset. In the CI run of b663a2f the testbench reported no failure in
 41536 checks and the reset test no unknown output. The OpenROAD flow of the kit's platform
 (flow/, ``make flow``) routes the sequencer with no violation and leaves 6.50 ns of setup slack at
 the slow corner and 0.196 ns of hold slack at the fast corner with a 5% derate at 40 MHz.
@@ -412,7 +412,7 @@ the rest of the load). The model's f0 at code 32 is compared with the transistor
      - 2.83
      - 3.10
 
-Model bench of the CI run of 27172c8, at code 32.
+Model bench of the CI run of b663a2f, at code 32.
 
 The curves below come from the model (``make records-model`` at commit f0b2b06, doc/records/).
 The model's f0 lies 0.6 to 1.0% below the transistors', its Q 6 to 9% below, and its HD3 is
@@ -473,7 +473,7 @@ replica's slices are interleaved with Gm4's three. The node buses run below the 
 them stand the integrating capacitors (the replica's between node 2's), the three sampling
 networks and the replica's switches. Bias, DAC, divider, comparator and the logic are not drawn.
 
-In the CI run of 27172c8 the drawn core has no violation of the kit's KLayout DRC deck, matches
+In the CI run of b663a2f the drawn core has no violation of the kit's KLayout DRC deck, matches
 its schematic in LVS, and carries 6461 fF of extracted wiring capacitance. The project's own
 scripts find no violation of the kit's latch-up rule LU.b or of the spacing beside wide lines.
 The plot is made by ``make plot``.
@@ -497,4 +497,5 @@ Known limitations
 - The crossings of the ranges (1.14 V, 0 and 85 C, passives against transistors) and the thirty
   mismatch samples were run at commit 8b76d39, before the schematic slice's input devices were
   split into the halves that the core draws; the extracted core they simulated is unchanged.
-- The CI run takes 37.4 minutes, over the 35 minutes that CI aims at.
+- The CI run takes 34.6 minutes (CI run of b663a2f) against the 35 minutes that CI aims at, and
+  37.4 minutes in an earlier run of the same benches, so it has no margin.

@@ -931,6 +931,12 @@ CI time
    eight mismatch samples of cal each run the ac at code 32 that only the corners' stretch row
    reads. None of these was changed in this cut.
 
+   The clean-clone CI run of b663a2f, whose cmfb deck only drops its unused parameters and whose
+   other changes move no figure (every printed figure equal to the run of 27172c8), took 34.6
+   minutes (2076 s): spec group 1739 s, faults 306 s, run minutes 212 in place of 227. Met in that
+   run by 24 s. Between two runs of the same benches the time moved by 2.8 minutes, so the 35
+   minutes hold without margin, and the three items above remain the next cuts.
+
 Thirty mismatch samples
    ``make cal-mismatch`` at commit 8b76d39 (``signoff sim signoff/firgmcal.toml cal --corner tt
    --samples 30 -j 8``, extracted core, the other blocks schematic, seeds 1 to 30) gave a figure

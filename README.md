@@ -24,7 +24,7 @@ It is meant to need no production trim.
 
 ## Results
 
-Figures from the CI run of commit 27172c8 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25).
+Figures from the CI run of commit b663a2f (`.ci/run` on a clean clone with an empty HOME, 2026-12-25).
 Every bench that holds the core simulates its extracted netlist; bias, DAC, divider, comparator and
 the kit cells are schematics, and the gm bench (gm_gain) simulates one slice from its schematic.
 model_f0 compares the Verilog-A model filter with the transistor filter on the extracted core.
@@ -65,9 +65,10 @@ in the same run, and pair_a_well_to_vdd is caught by LVS of firgmcal_core.
 
 ### CI time and CPU time of the benches
 
-The whole of `.ci/run` took 37.4 minutes of wall time on 8 cores (2241 s): the spec group of
-firgmcal 1868 s, its faults 244 s, with firgmcal_core run beside them. That is over the 35 minutes
-that CI aims at, and the attempts so far are in doc/design_notes.rst (CI time).
+The whole of `.ci/run` took 34.6 minutes of wall time on 8 cores (2076 s): the spec group of
+firgmcal 1739 s, its faults 306 s, with firgmcal_core run beside them. That is inside the 35
+minutes that CI aims at, but not with margin: the CI run of 27172c8, whose benches compute the same
+(every printed figure equal), took 37.4 minutes (doc/design_notes.rst, CI time).
 
 The run minutes below are the spans of each run folder (first file to last), which on one thread
 count the operating points that ngspice's own analysis time leaves out; both are from
@@ -75,20 +76,20 @@ benches/cpu_times.py on the same run, with eight runs sharing the cores most of 
 
 | bench | runs | run minutes | ngspice analysis minutes |
 |---|---|---|---|
-| cal | 12 | 115.1 | 112.1 |
-| tone | 4 | 37.9 | 37.5 |
-| startup | 4 | 31.5 | 31.3 |
-| cmfb | 4 | 15.6 | 7.7 |
-| comp | 30 | 14.5 | 0.3 |
-| model | 4 | 9.3 | 6.3 |
-| flow | 1 | 1.4 | |
-| gm | 4 | 1.1 | 0.1 |
-| dac | 4 | 0.8 | 0.7 |
+| cal | 12 | 105.9 | 103.1 |
+| tone | 4 | 37.3 | 37.0 |
+| startup | 4 | 30.9 | 30.6 |
+| cmfb | 4 | 14.8 | 6.4 |
+| comp | 30 | 12.8 | 0.3 |
+| model | 4 | 7.9 | 5.0 |
+| flow | 1 | 1.3 | |
+| gm | 4 | 0.8 | 0.1 |
+| dac | 4 | 0.7 | 0.7 |
 | logic | 1 | 0.0 | |
-| total | | 227.1 | 195.9 |
+| total | | 212.5 | 183.2 |
 
-tone took 9.0 to 10.1 run minutes a corner (ff_cold 10.1) with the cores shared, so the 10
-minutes a tone corner of the design review (R10) are not met with margin either. The cal, tone and start-up transients run at reltol
+tone took 8.9 to 9.9 run minutes a corner with the cores shared (9.0 to 10.1 in the run of
+27172c8), so the 10 minutes a tone corner of the design review (R10) are met, without margin. The cal, tone and start-up transients run at reltol
 1e-3 with a 1 ns (start-up 0.5 ns) largest step; a cal or tone transient that ngspice stops with
 "timestep too small" runs once more at reltol 1e-4 and 0.5 ns, and the bench prints
 transient_fallbacks (0 in all 16 runs of this one).
@@ -101,9 +102,9 @@ replica's slices), between two edges of shorted dummy devices that LVS drops. Ea
 CMFB, its two input pairs as common-centroid quads in wells tied to their common sources, and bias and
 supply lines that run through to the next slice. The node buses run below the row, and below them
 stand the integrating capacitors (the replica's between node 2's), the three sampling networks and
-the replica's switches. The drawn area is 0.103 mm2 (core.area_um2 = 103072 in the CI run of 27172c8).
+the replica's switches. The drawn area is 0.103 mm2 (core.area_um2 = 103072 in the CI run of b663a2f).
 
-Figures from signoff/firgmcal_core.toml in the CI run of 27172c8, on the extracted core. Bias, DAC
+Figures from signoff/firgmcal_core.toml in the CI run of b663a2f, on the extracted core. Bias, DAC
 and divider are schematics in its response deck.
 
 | check | result |
@@ -141,7 +142,7 @@ crossings and the thirty mismatch samples were run before the schematic slice's 
 split into the halves that the core draws (f0b2b06), which changes the schematic slice only; they
 were not run again.
 
-Known misses: the CI time is 37.4 minutes against the 35 that CI aims at (Results). The slices'
+Known misses: the CI time is met only narrowly (34.6 minutes, and 37.4 in the run before it). The slices'
 gain at code 63 at ss_hot is 49.2 dB (slice schematic, CI run above), above the 48 dB of gm_gain
 but under the 51 dB the review asked for; the precharge start error exceeded 10 mV in 2 of the 30
 mismatch samples of `make cal-mismatch` (11.9 and 11.0 mV, extracted core); startup_common_mode is
