@@ -9,7 +9,7 @@ NETLISTS = $(CELLS:%=build/xschem/%.spice)
 COSIM = build/cosim/cal_logic_cosim.so
 CONFIG = signoff/firgmcal.toml
 
-.PHONY: all python netlists cosim layout model plot plots test main signoff logic flow rules comp-mismatch cal-mismatch crossings noise records-model clean
+.PHONY: all python netlists cosim layout model plot plots test main signoff logic flow rules comp-mismatch cal-mismatch cal-mismatch-corners crossings noise records-model clean
 
 all: python netlists cosim layout model
 
@@ -107,6 +107,10 @@ comp-mismatch: all
 
 cal-mismatch: all
 	signoff sim $(CONFIG) cal --corner tt --samples 30 -j 8
+
+# twelve fixed-seed samples calibrated at each corner away from tt, recorded in doc/design_notes.rst
+cal-mismatch-corners: all
+	signoff run mismatch/firgmcal_mismatch.toml -j 8
 
 # each block's shortest bench and cal at the crossings of the ranges, recorded in doc/design_notes.rst
 crossings: all
