@@ -13,8 +13,8 @@ floating top plates see no kick when strobe rises} 160 -520 0 0 0.15 0.15 {}
 T {12 um2 each in a well on the tail, narrow for a short aperture} 360 -360 0 0 0.2 0.2 {}
 T {wide latch pmos keeps its share of the offset low} 360 -260 0 0 0.2 0.2 {}
 T {long weak nmos latch regenerates only after the pmos side} 360 -100 0 0 0.2 0.2 {}
-T {small resets hold dp and dn near 50 mV and load them little,
-so the decision comes soon after strobe rises} -160 -40 0 0 0.2 0.2 {}
+T {resets 0.52 um long at the on-resistance of minimum-length ones: minimum-size resets
+with the nmos latch set offsets of several mV in the whole circuit. dp and dn reset near 50 mV} -160 -40 0 0 0.2 0.2 {}
 T {inverters keep the latch state off outa and outb,
 so the previous decision does not load one side} 380 260 0 0 0.15 0.15 {}
 T {nor latch holds the decision while both sides reset} 680 -80 0 0 0.2 0.2 {}
@@ -146,19 +146,19 @@ C {devices/lab_pin.sym} 140 -100 0 1 {name=l17 lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 300 -100 0 1 {name=M6 l=2u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 280 -70 0 0 {name=l18 lab=vss}
 C {devices/lab_pin.sym} 280 -100 0 0 {name=l19 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -250 0 0 {name=MR1 l=0.13u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -250 0 0 {name=MR1 l=0.52u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -80 -250 0 0 {name=l20 lab=strobeb}
 C {devices/lab_pin.sym} -40 -220 0 0 {name=l21 lab=vss}
 C {devices/lab_pin.sym} -40 -250 0 1 {name=l22 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -250 0 1 {name=MR2 l=0.13u w=0.5u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -250 0 1 {name=MR2 l=0.52u w=2u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 480 -250 0 1 {name=l23 lab=strobeb}
 C {devices/lab_pin.sym} 440 -220 0 0 {name=l24 lab=vss}
 C {devices/lab_pin.sym} 440 -250 0 0 {name=l25 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} -60 -120 0 0 {name=MR3 l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} -60 -120 0 0 {name=MR3 l=0.52u w=1.2u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} -80 -120 0 0 {name=l26 lab=strobeb}
 C {devices/lab_pin.sym} -40 -90 0 0 {name=l27 lab=vss}
 C {devices/lab_pin.sym} -40 -120 0 1 {name=l28 lab=vss}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -150 0 1 {name=MR4 l=0.13u w=0.3u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -150 0 1 {name=MR4 l=0.52u w=1.2u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u model=sg13_lv_nmos spiceprefix=X format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"}
 C {devices/lab_pin.sym} 480 -150 0 1 {name=l29 lab=strobeb}
 C {devices/lab_pin.sym} 440 -120 0 0 {name=l30 lab=vss}
 C {devices/lab_pin.sym} 440 -150 0 0 {name=l31 lab=vss}
