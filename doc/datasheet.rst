@@ -80,7 +80,9 @@ Ports
      - 40 MHz clock
    * - rst_n
      - input
-     - active-low reset, held low across at least one rising clock edge
+     - active-low reset, held low across at least one rising clock edge. The code is held after
+       done and does not track temperature or supply. At a held code f0 falls by about 12% from
+       0 to 85 C, so pulse rst_n to calibrate again after either has moved.
    * - done
      - output
      - high when the calibration has finished and the code is held
@@ -109,7 +111,9 @@ Reset and calibration timing
    * - done rises
      - 52 clock cycles after the reset release (1.3 us at 40 MHz)
    * - after done
-     - code held, replica precharged, comparator powered down
+     - code held, replica precharged, comparator powered down. The code does not track
+       temperature or supply, and at a held code f0 falls by about 12% from 0 to 85 C, so rst_n
+       is pulsed to calibrate again after either has moved.
 
 Results
 -------
@@ -119,7 +123,8 @@ says what was simulated: "extracted" is the drawn core from its extraction with 
 divider, comparator and kit cells as schematics; "schematic" is the block's schematic alone;
 "model" is the Verilog-A filter against the extracted transistor filter; "RTL" and "routed" are the
 sequencer in Icarus and after the OpenROAD flow. Corners: tt (1.2 V, 27 C), ss_hot, ss_cold and
-ff_cold as in signoff/firgmcal.limits.toml.
+ff_cold as in signoff/firgmcal.limits.toml. f0, Q and the gain at f0 are those of a second-order
+bandpass fitted to the points of the .ac response above half its peak.
 
 .. list-table::
    :header-rows: 1

@@ -160,7 +160,7 @@ of the plan.
 | vrefp, vrefn | input | bench reference, 0.52 V and 0.12 V, which also feeds the 10 kohm ladder (40 uA) |
 | iref | input | 10 uA pushed into the DAC's reference diode |
 | clk | input | 40 MHz, through a kit buffer |
-| rst_n | input | active-low reset, held low across at least one rising clock edge and released 0.5 us after vdd has settled (the cal, tone and startup benches release it so) |
+| rst_n | input | active-low reset, held low across at least one rising clock edge and released 0.5 us after vdd has settled (the cal, tone and startup benches release it so). The code is held after done and does not track temperature or supply. At a held code f0 falls by about 12% from 0 to 85 C, so pulse rst_n to calibrate again after either has moved |
 | done, range_err, code[5:0] | output | calibration status and code |
 | clk_l, rst_l, cmp_l and the *_l sequencer nets | internal | the logic boundary, where cal_logic connects through XSPICE bridges |
 
