@@ -1,4 +1,4 @@
-gm slice with its cmfb and a node-2 load, intrinsic gain, gm and headroom at codes 0 and 63
+gm slice with its cmfb and a node-2 load, intrinsic gain at the output common mode and 25 mV below it, gm and headroom at codes 0 and 63
 
 .param code=63
 .param rdiff=1e12
@@ -20,9 +20,11 @@ ein inn_s cm cm inp_s 1
 rsp inp_s inp 1k
 rsn inn_s inn 1k
 
-* slice under test, output current sensed before the node
+* slice under test, output current sensed before the node; its cmfb has its own
+* reference, moved 25 mV down for the trough of a 100 mVpp output
+vcmd cmd 0 0.32
 xdut vdd_dut 0 inp inn outp outn vbp vbpc vbnc vbn vcmc gm_slice
-xcm vdd_cm 0 np nn cm vcmc vbp cmfb
+xcm vdd_cm 0 np nn cmd vcmc vbp cmfb
 vsensep outp np 0
 vsensen outn nn 0
 
@@ -51,6 +53,12 @@ let hs = 1e3
 let fails = 0
 let gain63_db = 0
 let gain0_db = 0
+let gain63_trough_db = 0
+let gain0_trough_db = 0
+let hat = 1e3
+let hbt = 1e3
+let hct = 1e3
+let hst = 1e3
 let gm63_us = 0
 let gm0_us = 0
 let gm_phase63_deg = 0
@@ -64,6 +72,8 @@ let i_sink_ua = 0
 let i_steer_ua = 0
 let cm63_mv = 0
 let cm0_mv = 0
+let cm63_trough_mv = 0
+let cm0_trough_mv = 0
 let ls = 0
 let ss = 0
 let gm32_us = 0
@@ -79,38 +89,51 @@ foreach code 63 0
   end
   reset
 
-  op
-  let tail_a = abs(@n.xdut.xmta1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmta1.nsg13_lv_pmos[vdss])
-  let tail_b = abs(@n.xdut.xmtb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmtb.nsg13_lv_pmos[vdss])
-  let casc = @n.xdut.xmkp.nsg13_lv_nmos[vds] - @n.xdut.xmkp.nsg13_lv_nmos[vdss]
-  let sink = @n.xdut.xmfp.nsg13_lv_nmos[vds] - @n.xdut.xmfp.nsg13_lv_nmos[vdss]
-  let cm_mv = 1e3*(v(np) + v(nn))/2
-  let ha = min(ha, 1e3*tail_a)
-  let hb = min(hb, 1e3*tail_b)
-  let hc = min(hc, 1e3*casc)
-  let hs = min(hs, 1e3*sink)
-  if $code = 63
-    let cm63_mv = cm_mv
-  else
-    let cm0_mv = cm_mv
+  foreach trough 0 1
+    if $trough = 1
+      alter vcmd dc = 0.295
+    else
+      alter vcmd dc = 0.32
+    end
+
+    op
+    let tail_a = 1e3*(abs(@n.xdut.xmta1.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmta1.nsg13_lv_pmos[vdss]))
+    let tail_b = 1e3*(abs(@n.xdut.xmtb.nsg13_lv_pmos[vds]) - abs(@n.xdut.xmtb.nsg13_lv_pmos[vdss]))
+    let casc = 1e3*(@n.xdut.xmkp.nsg13_lv_nmos[vds] - @n.xdut.xmkp.nsg13_lv_nmos[vdss])
+    let sink = 1e3*(@n.xdut.xmfp.nsg13_lv_nmos[vds] - @n.xdut.xmfp.nsg13_lv_nmos[vdss])
+    let cm_mv = 1e3*(v(np) + v(nn))/2
+    if $trough = 1
+      let hat = min(hat, tail_a)
+      let hbt = min(hbt, tail_b)
+      let hct = min(hct, casc)
+      let hst = min(hst, sink)
+      let cm{$code}_trough_mv = cm_mv
+    else
+      let ha = min(ha, tail_a)
+      let hb = min(hb, tail_b)
+      let hc = min(hc, casc)
+      let hs = min(hs, sink)
+      let cm{$code}_mv = cm_mv
+    end
+
+    ac lin 1 1 1
+    let g = db(v(np) - v(nn))
+    let gv = g
+    if gv < 20
+      let fails = fails + 1
+    end
+    if gv > 120
+      let fails = fails + 1
+    end
+    let gain_db = min(gain_db, gv)
+    if $trough = 1
+      let gain{$code}_trough_db = gv
+    else
+      let gain{$code}_db = gv
+    end
   end
 
-  ac lin 1 1 1
-  let g = db(v(np) - v(nn))
-  let gv = g
-  if gv < 20
-    let fails = fails + 1
-  end
-  if gv > 120
-    let fails = fails + 1
-  end
-  let gain_db = min(gain_db, gv)
-  if $code = 63
-    let gain63_db = gv
-  else
-    let gain0_db = gv
-  end
-
+  alter vcmd dc = 0.32
   ac lin 1 15meg 15meg
   let gm = i(vsensep) - i(vsensen)
   let gm_us = 1e6*mag(gm)
@@ -159,10 +182,16 @@ let headroom_tail_a_mv = ha
 let headroom_tail_b_mv = hb
 let headroom_cascode_mv = hc
 let headroom_sink_mv = hs
-print gain63_db gain0_db gm63_us gm0_us gm_phase63_deg gm_phase0_deg cm63_mv cm0_mv
+let headroom_tail_a_trough_mv = hat
+let headroom_tail_b_trough_mv = hbt
+let headroom_cascode_trough_mv = hct
+let headroom_sink_trough_mv = hst
+print gain63_db gain0_db gain63_trough_db gain0_trough_db
+print gm63_us gm0_us gm_phase63_deg gm_phase0_deg cm63_mv cm0_mv cm63_trough_mv cm0_trough_mv
 print i_slice_ua i_cmfb_ua i_tail_a_ua i_tail_b_ua i_branch_ua i_sink_ua i_steer_ua
 print gm32_us gm32_dc_us gm_ls_error_pct gm_phase32_deg
 print headroom_tail_a_mv headroom_tail_b_mv headroom_cascode_mv headroom_sink_mv
+print headroom_tail_a_trough_mv headroom_tail_b_trough_mv headroom_cascode_trough_mv headroom_sink_trough_mv
 if fails > 0
   echo "gm bench: $&fails figures out of range, run void"
   quit 1

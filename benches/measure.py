@@ -202,3 +202,59 @@ def step_loss_pct(samples, window_s):
         expected = v_near + slope * (t_after - t_near)
         losses.append(100 * (v_after - expected) / (slope * window_s))
     return sum(losses) / len(losses), min(losses)
+
+
+class LoopMargin(NamedTuple):
+    dc_gain_db: float
+    dc_phase_deg: float
+    ugf_hz: float
+    pm_deg: float
+
+
+def tian_return_ratio(voltage_run, current_run):
+    """Return ratio of a loop broken by a series voltage probe and a shunt current probe at
+    one node (Tian's method). Each run is (v, i): the node's voltage and the probe's current,
+    from the node through the probe, with the voltage probe driven in the first run and the
+    current probe, which feeds the node, in the second. A loop in negative feedback gives a
+    positive ratio at low frequency."""
+    v1, i1, v2, i2 = checked_arrays(*voltage_run, *current_run)
+    return -1 / (1 - 1 / (2 * (i1 * v2 - v1 * i2) + v1 + i2))
+
+
+def loop_margin(freq_hz, ratio, dc_phase_limit_deg=30):
+    """Low-frequency gain and phase, unity-gain frequency and phase margin of a return ratio.
+    The phase is unwrapped from the lowest frequency, so a phase past -180 degrees at a
+    crossing gives a negative margin. Where the gain crosses unity more than once, the
+    crossing with the least margin is taken."""
+    freq, ratio = checked_arrays(freq_hz, ratio)
+    freq = freq.astype(float)
+    ratio = ratio.astype(complex)
+    if len(freq) < 2:
+        raise ValueError("at least two points needed")
+    if np.any(freq <= 0) or np.any(np.diff(freq) <= 0):
+        raise ValueError("frequencies must be positive and increasing")
+    magnitude = np.abs(ratio)
+    if np.any(magnitude == 0):
+        raise ValueError("zero loop gain in the sweep")
+
+    phase = np.degrees(np.unwrap(np.angle(ratio)))
+    dc_phase = float(phase[0])
+    if abs(dc_phase) > dc_phase_limit_deg:
+        raise ValueError(f"phase at {freq[0]:.3g} Hz is {dc_phase:.1f} deg: not negative feedback")
+    if np.all(magnitude < 1):
+        raise ValueError("loop gain never reaches unity")
+    if magnitude[-1] >= 1:
+        raise ValueError(f"loop gain is still {20 * math.log10(magnitude[-1]):.1f} dB at {freq[-1]:.3g} Hz")
+
+    # crossings in either direction, on log frequency and log gain
+    log_freq = np.log10(freq)
+    log_magnitude = np.log10(magnitude)
+    above = magnitude >= 1
+    crossings = []
+    for k in np.nonzero(above[:-1] != above[1:])[0]:
+        share = log_magnitude[k] / (log_magnitude[k] - log_magnitude[k + 1])
+        at = log_freq[k] + share * (log_freq[k + 1] - log_freq[k])
+        phase_at = phase[k] + share * (phase[k + 1] - phase[k])
+        crossings.append((180 - abs(phase_at), 10**at))
+    margin, ugf = min(crossings)
+    return LoopMargin(float(20 * math.log10(magnitude[0])), dc_phase, float(ugf), float(margin))

@@ -237,3 +237,92 @@ def test_step_loss_bad_window(sample):
 def test_step_loss_no_window():
     with pytest.raises(ValueError):
         measure.step_loss_pct([], 50e-9)
+
+
+# tian_return_ratio and loop_margin
+
+def poles(freq, gain, *corners):
+    s = 2j * math.pi * freq
+    response = gain * np.ones(len(freq), dtype=complex)
+    for corner in corners:
+        response /= 1 + s / (2 * math.pi * corner)
+    return response
+
+
+def probed(freq, loop_gain, out_admittance, gate_admittance):
+    # an amplifier that drives -G v(gate) into its output node, loaded by its own admittance
+    # and, through the probe, by the gate's; its return ratio is G / (Yout + Ygate)
+    g = loop_gain * (out_admittance + gate_admittance)
+    total = g + out_admittance + gate_admittance
+    voltage_run = ((g + gate_admittance) / total, -gate_admittance * out_admittance / total)
+    current_run = (1 / total, gate_admittance / total)
+    return voltage_run, current_run
+
+
+def test_tian_recovers_return_ratio():
+    freq = sweep(10, 10e9)
+    s = 2j * math.pi * freq
+    expected = poles(freq, 300, 1e5, 3e8)
+    # an output resistance of 2 megohm against a 100 ff gate: not small against each other
+    voltage_run, current_run = probed(freq, expected, 1 / 2e6 + s * 20e-15, s * 100e-15)
+    ratio = measure.tian_return_ratio(voltage_run, current_run)
+    assert np.allclose(ratio, expected, rtol=1e-9)
+
+
+def test_tian_sign_of_positive_feedback():
+    freq = sweep(10, 1e6)
+    expected = poles(freq, -5, 1e4)
+    voltage_run, current_run = probed(freq, expected, np.full(len(freq), 1e-6), np.full(len(freq), 1e-7))
+    ratio = measure.tian_return_ratio(voltage_run, current_run)
+    assert np.allclose(ratio, expected, rtol=1e-9)
+    assert ratio[0].real < 0
+
+
+def test_loop_margin_two_poles():
+    gain, first, second = 1000.0, 1e3, 10e6
+    freq = sweep(10, 10e9, per_decade=40)
+    # |T| = 1 where (1 + u/first^2)(1 + u/second^2) = gain^2, u the squared frequency
+    a, b, c = 1 / (first * second) ** 2, 1 / first**2 + 1 / second**2, 1 - gain**2
+    ugf = math.sqrt((-b + math.sqrt(b * b - 4 * a * c)) / (2 * a))
+    pm = 180 - math.degrees(math.atan(ugf / first) + math.atan(ugf / second))
+    found = measure.loop_margin(freq, poles(freq, gain, first, second))
+    assert found.dc_gain_db == pytest.approx(60, abs=1e-3)
+    assert found.dc_phase_deg == pytest.approx(-math.degrees(math.atan(10 / first) + math.atan(10 / second)), abs=1e-6)
+    assert found.ugf_hz == pytest.approx(ugf, rel=0.01)
+    assert found.pm_deg == pytest.approx(pm, abs=0.3)
+
+
+def test_loop_margin_phase_past_half_turn():
+    # three poles at 100 kHz and a gain of 1000: unity at 9.95 times the pole, where the phase
+    # is -252.8 degrees, which an angle wrapped to +-180 would read as +107.2
+    freq = sweep(10, 10e9, per_decade=40)
+    found = measure.loop_margin(freq, poles(freq, 1000, 1e5, 1e5, 1e5))
+    assert found.ugf_hz == pytest.approx(math.sqrt(99) * 1e5, rel=0.01)
+    assert found.pm_deg == pytest.approx(180 - 3 * math.degrees(math.atan(math.sqrt(99))), abs=0.3)
+    assert found.pm_deg < 0
+
+
+def test_loop_margin_low_gain_at_dc():
+    # below unity at dc, 50 from a zero at 1 khz to a pole at 100 khz, then a pole at 10 mhz:
+    # the crossing on the way up leads in phase, the one on the way down sets the margin
+    freq = sweep(10, 10e9, per_decade=40)
+    s = 2j * math.pi * freq
+    ratio = 0.5 * (1 + s / (2 * math.pi * 1e3)) * poles(freq, 1, 1e5, 10e6)
+    found = measure.loop_margin(freq, ratio)
+    assert found.dc_gain_db == pytest.approx(20 * math.log10(0.5), abs=1e-3)
+    assert found.ugf_hz > 1e7
+    expected = abs(0.5 * (1 + 1j * found.ugf_hz / 1e3) / ((1 + 1j * found.ugf_hz / 1e5) * (1 + 1j * found.ugf_hz / 1e7)))
+    assert expected == pytest.approx(1, rel=0.02)
+    phase = math.degrees(math.atan(found.ugf_hz / 1e3) - math.atan(found.ugf_hz / 1e5) - math.atan(found.ugf_hz / 1e7))
+    assert found.pm_deg == pytest.approx(180 + phase, abs=0.3)
+
+
+@pytest.mark.parametrize("ratio, message", [
+    (lambda freq: poles(freq, -100, 1e4), "not negative feedback"),
+    (lambda freq: poles(freq, 0.5, 1e4), "never reaches unity"),
+    (lambda freq: poles(freq, 1e6, 1e9), "still"),
+])
+def test_loop_margin_refuses(ratio, message):
+    freq = sweep(10, 10e9)
+    with pytest.raises(ValueError, match=message):
+        measure.loop_margin(freq, ratio(freq))
