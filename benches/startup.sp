@@ -39,8 +39,8 @@ rrst rsts rst_n 100
 
 .control
 set num_threads=1
-* reltol 1e-3 and a 0.5 ns step, as the first run of the cal and tone transients
-* (benches/testbench.py)
+* reltol 1e-3 as the first run of the cal and tone transients (benches/testbench.py); this
+* deck has no fallback run, so it keeps gear and a 0.5 ns step
 option reltol=1e-3
 save v(done) v(xdut.strobe) v(xdut.vcm) v(xdut.vcmr) v(outp) v(outn)
 + v(xdut.n2p) v(xdut.n2n) v(xdut.repp) v(xdut.repn)

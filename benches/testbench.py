@@ -97,19 +97,22 @@ def code_sources(vdd, code):
 # for .noise, which klu breaks
 TRANSIENT = [".option klu"]
 # The long transients run first at reltol 1e-3 (the configuration's 1e-4 stays for the short
-# benches): cal at tt on the extracted core (signoff sim, e3ffc83) then took 401 s of transient
-# in place of 745 s, with the same code and f0. Their largest step is 0.5 ns, because at 1 ns two
-# calibrations stopped with "timestep too small" while the StrongARM regenerated (sample 19 of
-# make cal-mismatch at 8b76d39 after its first strobe, tt sample 3 of CI at 340580a after its
-# last), and both ran through at 0.5 ns. A transient that still stops that way runs once more at
-# the configuration's reltol, and the bench prints how many did. A control-section option is
-# used because a second .option card does not replace the configuration's reltol.
+# benches) with trapezoidal integration and a 1 ns step limit. With the configuration's gear at
+# reltol 1e-3, calibrations stopped with "timestep too small" while the StrongARM regenerated
+# after a strobe (sample 19 of make cal-mismatch at 8b76d39, tt sample 3 of CI at 340580a, three
+# of twelve ss_cold samples of make cal-mismatch-corners at 55e7879 even with a 0.5 ns step).
+# With trap, tt sample 3 and ss_cold sample 1 ran through, and cal at tt (signoff sim, 29266a8)
+# gave the same code and f0 as gear, the start error within 0.01 mV, the window error within
+# 0.001% and the chop loss within 0.03%, in 312 s of transient against 369 s. A transient that
+# still stops runs once more with gear at the configuration's reltol and a 0.5 ns step, and the
+# bench prints how many did. A control-section option is used because a second .option card
+# does not replace the configuration's settings.
 class Settings(NamedTuple):
     option: str | None
     max_step: str
 
 
-FAST = Settings("option reltol=1e-3", "0.5n")
+FAST = Settings("option reltol=1e-3 method=trap", "1n")
 FALLBACK = Settings(None, "0.5n")
 
 
@@ -132,7 +135,7 @@ def run_with_fallback(env, name, build, first, second, second_text):
 
 
 def run_transient(env, name, build):
-    return run_with_fallback(env, name, build, FAST, FALLBACK, "at reltol 1e-4")
+    return run_with_fallback(env, name, build, FAST, FALLBACK, "with gear at reltol 1e-4 and a 0.5 ns step")
 
 
 def logic_sources(vdd):
