@@ -97,22 +97,20 @@ def code_sources(vdd, code):
 # for .noise, which klu breaks
 TRANSIENT = [".option klu"]
 # The long transients run first at reltol 1e-3 (the configuration's 1e-4 stays for the short
-# benches) with trapezoidal integration and a 1 ns step limit. With the configuration's gear at
-# reltol 1e-3, calibrations stopped with "timestep too small" while the StrongARM regenerated
-# after a strobe (sample 19 of make cal-mismatch at 8b76d39, tt sample 3 of CI at 340580a, three
-# of twelve ss_cold samples of make cal-mismatch-corners at 55e7879 even with a 0.5 ns step).
-# With trap, tt sample 3 and ss_cold sample 1 ran through, and cal at tt (signoff sim, 29266a8)
-# gave the same code and f0 as gear, the start error within 0.01 mV, the window error within
-# 0.001% and the chop loss within 0.03%, in 312 s of transient against 369 s. A transient that
-# still stops runs once more with gear at the configuration's reltol and a 0.5 ns step, and the
-# bench prints how many did. A control-section option is used because a second .option card
-# does not replace the configuration's settings.
+# benches) with trapezoidal integration, abstol 1e-10 and a 1 ns step limit. With ngspice's
+# default abstol of 1 pA, calibrations stopped with "timestep too small" while the StrongARM
+# regenerated after a strobe, with gear or trap and at 1 or 0.5 ns, and not always in the same
+# runs (doc/design_notes.rst, Timestep stops in the StrongARM's regeneration). With abstol 1e-10
+# all five stopped decks ran through. Trap gave the same code and f0 as gear at tt in 15% less
+# time. A transient that still stops runs once more with gear at the configuration's reltol and
+# a 0.5 ns step, and the bench prints how many did. A control-section option is used because a
+# second .option card does not replace the configuration's settings.
 class Settings(NamedTuple):
     option: str | None
     max_step: str
 
 
-FAST = Settings("option reltol=1e-3 method=trap", "1n")
+FAST = Settings("option reltol=1e-3 abstol=1e-10 method=trap", "1n")
 FALLBACK = Settings(None, "0.5n")
 
 

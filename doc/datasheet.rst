@@ -214,7 +214,7 @@ bandpass fitted to the points of the .ac response above half its peak.
      - -0.68
      - -0.61
      - -1.00
-   * - slice intrinsic gain, worst of codes 0 and 63 (dB)
+   * - slice intrinsic gain, worst of codes 0 and 63, outputs at the common mode and 25 mV below (dB)
      - at least 48
      - schematic
      - 52.5

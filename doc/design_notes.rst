@@ -151,6 +151,18 @@ Output common mode 20 mV high at ss_cold
    into triode at ss_cold, so the bottom device is 12 um long. The diode width is a steep trim
    (0.3 um moves the code-63 common mode by 26 mV).
 
+Gain at the trough of the signal at ss_hot (open)
+   With the slice's outputs held 25 mV under the common mode (the DUT's CMFB reference at
+   0.295 V), the gain at code 63 falls to 47.38 dB at ss_hot, under the 48 dB of gm_gain, against
+   49.19 dB at the common mode (gm bench, CI run of 76120f2). At that corner and code the NMOS
+   cascode sits 17.7 mV inside triode at the trough and the sink keeps 5.6 mV above VDSsat. The
+   sinks and cascodes must run at an inversion coefficient of 0.3 or less, with a cascode bias that
+   tracks VDSsat, and the core must then be redrawn. Not done yet. The same run gives the
+   boosters' and the bias cell's loops 56.6 to 59.3 deg of phase margin at every corner, the boosters
+   crossing unity at 41 to 110 MHz. The boosters' loop gain is only 2.2 to 7.2 dB at 10 Hz and 16
+   to 24 dB from 100 kHz to 3 MHz (computed from the same run's probe data), because at DC the
+   cascode's current is set by the high-impedance output.
+
 DAC, comparator, switches and divider
 -------------------------------------
 
@@ -386,7 +398,7 @@ Ramp trip within 0.5%
    shorter latch NMOS or more tail current shortens the aperture further but costs offset or raises
    the static trip at ss_cold. With 0.3 um resets on dp and dn the resets no longer sink the whole
    tail current and the ss_cold run failed its strobe check, so that size was dropped. The kept
-   design reads as follows (comp at each corner, --samples 0, after the supply figure was added).
+   design then read as follows (comp at each corner, --samples 0, after the supply figure was added).
 
    ================  ========  ========  =========  ========
    figure            tt        ss_hot    ss_cold    ff_cold
@@ -400,7 +412,9 @@ Ramp trip within 0.5%
 
    The offset sigma is 1.29 mV over 30 samples at tt (``signoff sim signoff/firgmcal.toml comp
    --corner tt --samples 30 -j 2``), against 1.03 mV with the 36 um inputs. The larger alpha comes
-   from the smaller input capacitance on the top plates.
+   from the smaller input capacitance on the top plates. The resets were later made 0.52 um long
+   against mismatch (Calibration under mismatch at the corners), and the ramp trip is outside 0.5%
+   again.
 
 Output latch metastable before the first strobe
    The bench's operating point left the NOR latch at mid-rail (q and qb at 0.61 V at tt), where it
@@ -975,6 +989,80 @@ Thirty mismatch samples
    further, and it is the first place to look for the spread. The precharge start error stayed
    within the 10 mV asked for (R3, R13) in 28 of the 30 samples; sample 12 read 11.9 mV and sample 19
    11.0 mV (its fallback run), against 5.1 mV in the nominal run.
+
+Calibration under mismatch at the corners
+   ``make cal-mismatch-corners`` (mismatch/firgmcal_mismatch.toml, twelve fixed-seed samples at each
+   of ss_hot, ss_cold and ff_cold, extracted core, the other blocks schematic) was first run at
+   commit 41b028a on the circuit of 48da7ab. Sample 12 left the limits at two corners: 16.15 MHz
+   at code 45 at ss_cold, and code 63, the end stop, at 15.70 MHz at ss_hot. The other samples read
+   14.33 to 15.70 MHz at ss_hot (codes 47 to 63), 15.10 to 15.71 MHz at ss_cold (codes 36 to 45)
+   and 14.39 to 15.52 MHz at ff_cold (codes 11 to 17). Sample 10 at ff_cold stopped with "timestep
+   too small" and was voided, and the ss_hot samples ran under the configuration's first version,
+   whose rows had no corners of their own.
+
+   The filter hardly moves in sample 12, so the error lies in the calibration path. Hand runs with
+   a copy of the kit's mismatch library, in which one group of devices at a time draws its
+   mismatch but does not apply it (so every other device keeps the same draw), found it in the
+   comparator. At ss_hot sample 2 (14.33 MHz, code 47) the circuit with an ideal comparator gave
+   15.06 MHz at code 55, the nominal result. Mismatch of the input pair alone also gave 15.06 MHz,
+   and mismatch of every comparator device but the input pair gave 14.33 MHz. Without the
+   mismatch of the reset devices (MR1 to MR4) it read 14.98 MHz, and without that of the NMOS
+   latch also 14.98 MHz. The comparator tripped about 12.5 mV of replica step early, about 6 mV
+   at the StrongARM's inputs, from the minimum-length resets against the NMOS latch. The comp
+   bench reads an offset sigma of only 1.09 mV at ss_hot over the same twelve seeds (hand run of
+   ``signoff sim``), and why it does not show this offset was not traced. At tt sample 12 the
+   comparator's mismatch alone moved f0 by 1.6%, the core's by 1.3%, and that of bias, DAC and
+   divider together by 0.3%. A systematic term adds at ss_cold, where node 1 carries 1.1% less
+   capacitance than the replica's node (nodes deck, extracted core: 1884.5 fF against 1905.6 fF,
+   with node 2 at 1901.8 fF) while they agree within 0.3% at tt.
+
+   Three changes were tried, each in hand calibrations of the extracted core and then in the
+   corner run:
+
+   1. The replica's chopper swapped at a quarter and three quarters of the window on falling
+      clock edges, with the output chopper behind two delay cells. The residual of the chop fell
+      from 2.3% to 0.43% of f0 per 10 mV of offset inside the choppers (hand deck of one window,
+      tt, code 30). Each swap lost charge, however, so the nominal corners moved up (15.75 MHz at
+      tt, code 63 at ss_hot) and tt sample 12 read 16.26 MHz. It was not taken.
+   2. The same chopper with pre and strobe through the output chopper's delay chain of four kit
+      delay cells (about 1.2 ns at tt) and the precharge level moved to 0.30 V. The nominal
+      corners came back to the single swap's figures and the residual was 0.37% per 10 mV. In the
+      corner run, however, ss_hot sample 12 still ended at code 63, ss_cold samples 12 and 10
+      read 15.81 and 15.757 MHz, and ff_cold sample 6 fell to 14.248 MHz, a new miss. Four of the
+      36 transients stopped on the step control and were voided. startup_common_mode read 25.4 mV
+      at tt, over its 25 mV. It was not taken.
+   3. The comparator's resets lengthened from 0.13 um to 0.52 um at four times the width (MR1 and
+      MR2 2 um, MR3 and MR4 1.2 um), which keeps their on-resistance and halves their mismatch.
+      In hand calibrations ss_hot sample 2 moved from 14.33 MHz (code 47) to 14.80 MHz (code 52),
+      ss_cold sample 12 from 16.15 to 15.93 MHz and tt sample 12 from 15.72 to 15.57 MHz. This
+      change is in the design. The larger reset gates slow the StrongARM, and the ramp trip reads
+      -0.754, -0.831, -0.721 and -0.677% at tt, ss_hot, ss_cold and ff_cold (``signoff sim
+      signoff/firgmcal.toml comp --corner C --samples 0`` at 53f3bad), against -0.26 to -0.38%
+      before, so the calibrated f0 lies about 1% lower at every corner.
+
+   @@RESULT@@
+
+   Two findings of this work were not taken into the design. After each cleared bit the DAC
+   passes through the lower code for one cycle, because the code takes the decision at one phase
+   and the next trial bit is set at the following one (at tt the first bit steps 32, 0, 16). In
+   the circuit of the second attempt, setting the next trial bit on the decision edge lowered
+   startup_common_mode at tt from 25.4 to 14.9 mV (hand run). Node 1's capacitance against the
+   replica's can only be matched in the layout.
+
+Timestep stops in the StrongARM's regeneration
+   At reltol 1e-3 and ngspice's default abstol of 1 pA, calibration transients stopped with
+   "timestep too small" while the StrongARM regenerated slowly from a small input, about 3.8 ns
+   after a strobe: tt sample 3 in the CI run of 340580a (gear, 1 ns step), ss_cold samples 1, 7
+   and 10 of ``make cal-mismatch-corners`` at 55e7879 (gear, 0.5 ns) and the nominal ss_cold run
+   in the CI run of 76120f2 (trapezoidal integration, 1 ns). Each stop was run again by hand in a
+   copy of its deck. A 0.5 ns step and trap each cured some decks and not others, 50 Newton
+   iterations a step (itl4) cured the nominal ss_cold run but not tt sample 3, a tighter reltol
+   (3e-4 and 5e-4) cured the one deck each was tried on at a cost in time, and a smaller gmin
+   cured none. With abstol 1e-10 all five ran through, with gear and with trap. The cal and tone
+   transients now run first with trap at reltol 1e-3, abstol 1e-10 and a 1 ns step, which took
+   142 to 303 s on four of the decks against 192 to 366 s for gear with the same abstol. Trap
+   alone gave the same code and f0 as gear at tt (``signoff sim signoff/firgmcal.toml cal
+   --corner tt --samples 3`` at 29266a8, nominal run and samples 1 to 3).
 
 Crossings of the ranges
    ``make crossings`` at commit 8b76d39 (crossings/firgmcal_crossings.toml, run once outside CI,

@@ -218,3 +218,25 @@ by reading. No limit was eased.
      - The idle top plates hang on the reset level through a high-resistance holder and carry two
        dummy input devices.
      - the node inventory (benches/nodes.sp); cal at every corner
+
+Calibration under mismatch at the corners
+-----------------------------------------
+
+Twelve fixed-seed samples were calibrated at ss_hot, ss_cold and ff_cold on the extracted core
+(``make cal-mismatch-corners``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - M1
+     - Sample 12 calibrated to 16.15 MHz at ss_cold and to code 63 at ss_hot. The comparator's
+       minimum-length resets tripped it early.
+     - blocks f0 at the slow corners
+     - Resets 0.52 um long, four times the area.
+     - make cal-mismatch-corners

@@ -29,7 +29,7 @@ Every bench that holds the core simulates its extracted netlist; bias, DAC, divi
 the kit cells are schematics, and the gm bench (gm_gain) simulates one slice from its schematic.
 model_f0 compares the Verilog-A model filter with the transistor filter on the extracted core.
 signoff/firgmcal.toml ends in SIGNOFF PASS with all 21 rows met and its three faults caught;
-signoff/firgmcal_core.toml ends in SIGNOFF OPEN on its one 'tool:' row (Drawn core, below).
+signoff/firgmcal_core.toml ends in SIGNOFF OPEN on its one pending row (Drawn core, below).
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
@@ -117,9 +117,9 @@ and divider are schematics in its response deck.
 | fault pair_a_well_to_vdd | caught by LVS |
 
 core_gain_at_f0 (response deck, code 32, extracted core with schematic bias, DAC and divider) read
--0.16, -0.25, -0.79 and 0.26 dB at tt, ss_hot, ss_cold and ff_cold, inside -1.5 to 1.5 dB. signoff
-still fails the row because bias, DAC and divider have no layout, which is listed in
-signoff/pending with a 'tool:' reason.
+-0.16, -0.25, -0.79 and 0.26 dB at tt, ss_hot, ss_cold and ff_cold, inside -1.5 to 1.5 dB. A row of
+an analog configuration holds only on extracted netlists, and bias, DAC and divider have no layout,
+so the row stays in signoff/pending until they are drawn.
 
 ## State of the design
 
@@ -185,7 +185,7 @@ Other targets:
 | `make noise` | the output noise estimate from .noise at the typical calibrated code |
 | `make plots` | the datasheet's curves from a whole run folder (RUN=build/signoff/firgmcal) and doc/records/ |
 | `make plot` | doc/core_layout.png from the drawn core |
-| `make cal-mismatch`, `make comp-mismatch`, `make crossings` | longer sweeps, recorded in doc/design_notes.rst |
+| `make cal-mismatch`, `make cal-mismatch-corners`, `make comp-mismatch`, `make crossings` | longer sweeps, recorded in doc/design_notes.rst |
 
 `make main` builds the netlists, the co-simulation library and the model, then runs the calibration bench and
 the tone bench at the typical corner through signoff and prints their figures. `make test` builds the
@@ -229,5 +229,6 @@ doc/core_layout.png from the GDS.
 | tests/ | pytest tests of the measurement code, the bench runner, the model's fits and Verilog-A slice, the logic bench's and the flow's report reading, the layout rule scripts and the sequencer in ngspice, and the planted faults |
 | signoff/ | the signoff configurations (the whole circuit and the drawn core), the locked limits and the pending list |
 | crossings/ | the configuration of the crossings of the ranges, run once outside CI by `make crossings` |
+| mismatch/ | the configuration of twelve mismatch samples calibrated at each of ss_hot, ss_cold and ff_cold, run outside CI by `make cal-mismatch-corners` |
 | records/ | the configurations of the model's records and of the noise estimate, run by `make records-model` and `make noise` |
 | doc/ | datasheet, design review, design notes, the datasheet's plots and their script, and the model's records in doc/records/ |
