@@ -39,8 +39,8 @@ rrst rsts rst_n 100
 
 .control
 set num_threads=1
-* reltol 1e-3 as the first run of the cal and tone transients (benches/testbench.py); this
-* deck has no fallback run, so it keeps gear and a 0.5 ns step
+* reltol 1e-3 with a 0.5 ns step, at which no start-up run has stopped on the step control; the
+* cal and tone transients run at the configuration's 1e-4 (benches/testbench.py)
 option reltol=1e-3
 save v(done) v(xdut.strobe) v(xdut.vcm) v(xdut.vcmr) v(outp) v(outn)
 + v(xdut.n2p) v(xdut.n2n) v(xdut.repp) v(xdut.repn)

@@ -96,22 +96,19 @@ def code_sources(vdd, code):
 # klu takes a third off the transients on the extracted core; the default solver stays
 # for .noise, which klu breaks
 TRANSIENT = [".option klu"]
-# The long transients run first at reltol 1e-3 (the configuration's 1e-4 stays for the short
-# benches) with trapezoidal integration, abstol 1e-10 and a 1 ns step limit. With ngspice's
-# default abstol of 1 pA, calibrations stopped with "timestep too small" while the StrongARM
-# regenerated after a strobe, with gear or trap and at 1 or 0.5 ns, and not always in the same
-# runs (doc/design_notes.rst, Timestep stops in the StrongARM's regeneration). With abstol 1e-10
-# all five stopped decks ran through. Trap gave the same code and f0 as gear at tt in 15% less
-# time. A transient that still stops runs once more with gear at the configuration's reltol and
-# a 0.5 ns step, and the bench prints how many did. A control-section option is used because a
-# second .option card does not replace the configuration's settings.
+# The long transients run at the configuration's gear and reltol 1e-4 with a 0.5 ns step limit.
+# At reltol 1e-3, with gear or trap, a 0.5 or 1 ns step and abstol 1 pA or 0.1 nA, calibrations
+# stopped now and then with "timestep too small" while the StrongARM regenerated after a strobe
+# (doc/design_notes.rst, Timestep stops in the StrongARM's regeneration), and signoff voids such
+# a run. Every one of those decks ran through at these settings. A transient that still stops
+# runs once more with a 0.25 ns step, and the bench prints how many did.
 class Settings(NamedTuple):
     option: str | None
     max_step: str
 
 
-FAST = Settings("option reltol=1e-3 abstol=1e-10 method=trap", "1n")
-FALLBACK = Settings(None, "0.5n")
+FAST = Settings(None, "0.5n")
+FALLBACK = Settings(None, "0.25n")
 
 
 def transient_control(settings):
@@ -133,7 +130,7 @@ def run_with_fallback(env, name, build, first, second, second_text):
 
 
 def run_transient(env, name, build):
-    return run_with_fallback(env, name, build, FAST, FALLBACK, "with gear at reltol 1e-4 and a 0.5 ns step")
+    return run_with_fallback(env, name, build, FAST, FALLBACK, "with a 0.25 ns step")
 
 
 def logic_sources(vdd):

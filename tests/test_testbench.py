@@ -79,9 +79,9 @@ def test_fallback_after_a_timestep_stop(monkeypatch):
     assert (values, fallbacks) == ({"t_done": 1.9e-6}, 1)
     (first_name, first), (second_name, second) = calls
     assert first_name == "calibration" and second_name == "calibration_fallback"
-    assert "option reltol=1e-3 abstol=1e-10 method=trap" in first and "tran 0.1n 2e-06 0 1n" in first
-    assert not any(line.startswith("option") for line in second)
-    assert "tran 0.1n 2e-06 0 0.5n" in second
+    assert not any(line.startswith("option") for line in first + second)
+    assert "tran 0.1n 2e-06 0 0.5n" in first
+    assert "tran 0.1n 2e-06 0 0.25n" in second
 
 
 def test_no_fallback_when_the_first_run_passes(monkeypatch):
