@@ -118,7 +118,7 @@ Reset and calibration timing
 Results
 -------
 
-Figures from the CI run of commit b663a2f (``.ci/run`` on a clean clone, 2026-12-25). The view
+Figures from the CI run of commit ff9a017 (``.ci/run`` on a clean clone, 2026-12-25). The view
 says what was simulated: "extracted" is the drawn core from its extraction with bias, DAC,
 divider, comparator and kit cells as schematics; "schematic" is the block's schematic alone;
 "model" is the Verilog-A filter against the extracted transistor filter; "RTL" and "routed" are the
@@ -140,8 +140,8 @@ bandpass fitted to the points of the .ac response above half its peak.
    * - f0 after calibration (MHz)
      - 14.25 to 15.75
      - extracted
-     - 14.87
-     - 15.08
+     - 14.72
+     - 14.99
      - 15.24
      - 14.74
    * - f0 before calibration, code 32 (MHz)
@@ -154,8 +154,8 @@ bandpass fitted to the points of the .ac response above half its peak.
    * - calibrated code
      - 1 to 62
      - extracted
-     - 27
-     - 55
+     - 26
+     - 54
      - 37
      - 13
    * - cycles from reset release to done
@@ -168,36 +168,36 @@ bandpass fitted to the points of the .ac response above half its peak.
    * - Q
      - 2.4 to 3.6
      - extracted
-     - 2.97
+     - 2.98
      - 2.77
      - 2.67
      - 3.27
    * - gain at f0, AC (dB)
      - -1.5 to 1.5
      - extracted
-     - -0.02
-     - -0.62
+     - -0.00
+     - -0.60
      - -0.89
      - 0.77
    * - gain at f0, 15 MHz tone (dB)
      - -1.5 to 1.5
      - extracted
      - -0.06
-     - -0.64
+     - -0.61
      - -0.93
-     - 0.69
+     - 0.71
    * - HD3, 100 mVpp at 15 MHz (dBc)
      - at most -35
      - extracted
-     - -91.4
-     - -74.6
-     - -98.2
-     - -79.2
+     - -89.8
+     - -75.0
+     - -98.5
+     - -79.0
    * - supply power at the calibrated code (mW)
      - at most 1.2 at tt
      - extracted
-     - 1.068
-     - 1.481
+     - 1.048
+     - 1.463
      - 1.128
      - 0.872
    * - gain at f0 at code 32 (dB)
@@ -217,10 +217,10 @@ bandpass fitted to the points of the .ac response above half its peak.
    * - slice intrinsic gain, worst of codes 0 and 63, outputs at the common mode and 25 mV below (dB)
      - at least 48
      - schematic
-     - 52.5
-     - 49.2
-     - 52.5
-     - 53.4
+     - 51.7
+     - 47.4
+     - 52.1
+     - 52.7
    * - DAC span, code 63 over code 0
      - at least 2.8
      - schematic
@@ -235,13 +235,20 @@ bandpass fitted to the points of the .ac response above half its peak.
      - 59.4
      - 60.7
      - 57.0
+   * - phase margin of the gain boosters and the bias cell's cascode loop, worst loop and code (deg)
+     - at least 45
+     - schematic
+     - 57.5
+     - 59.3
+     - 57.1
+     - 56.6
    * - common-mode error at start-up (mV)
      - at most 25
      - extracted
-     - 24.8
-     - 9.8
-     - 17.2
-     - 22.0
+     - 24.99
+     - 10.0
+     - 17.4
+     - 22.1
 
 .. list-table::
    :header-rows: 1
@@ -254,11 +261,11 @@ bandpass fitted to the points of the .ac response above half its peak.
    * - f0 after calibration, 8 fixed-seed mismatch samples at tt (MHz)
      - 14.25 to 15.75
      - extracted
-     - 14.40 to 15.06 (codes 23 to 29)
+     - 14.40 to 15.08 (codes 23 to 29)
    * - comparator offset sigma, 30 samples at tt (mV)
      - at most 2
      - schematic
-     - 1.29
+     - 1.16
    * - failed checks of the sequencer's testbench
      - 0
      - RTL
@@ -280,21 +287,22 @@ bandpass fitted to the points of the .ac response above half its peak.
      - routed
      - 0
 
-Power is 1.068 mW at tt at the calibrated code, drawn from vdd by the whole circuit with the
+Power is 1.048 mW at tt at the calibrated code, drawn from vdd by the whole circuit with the
 comparator powered down after done. The drawn core covers 0.103 mm2 (103072 um2), and the routed
 sequencer 218 cells with 3079 um2 of cell area. The stretch goal of f0 within 2% (14.7 to 15.3 MHz)
-is met at the four corners. Every one of the four planted faults (a shorted booster mirror in the
-slice, the sequencer's decision sense inverted, the model's output current doubled and pair A's
-well tied to vdd in the layout) is caught in the same run.
+is met at the four corners, at tt by 0.02 MHz. Three of the four planted faults (the sequencer's
+decision sense inverted, the model's output current doubled and pair A's well tied to vdd in the
+layout) are caught in the same run. The fourth, a shorted booster mirror in the slice, is judged by
+gm_gain, which fails at ss_hot without it, so it is listed as pending.
 
 .. image:: ac_response.png
 
 Frequency response at the calibrated code of each corner (extracted core, cal bench, CI run of
-b663a2f).
+acd5ab3).
 
 .. image:: calibration.png
 
-Calibration at tt (extracted core, cal bench, CI run of b663a2f): the replica's differential output
+Calibration at tt (extracted core, cal bench, CI run of ff9a017): the replica's differential output
 in each bit's window, and the code with done.
 
 Calibration logic
@@ -365,7 +373,7 @@ behavioural loop whose replica step grows as the square root of the DAC current 
 whose comparator has an offset. It checks every target code from 0 to 63, targets between codes,
 offsets of half a step either side, both end stops with range_err, a reset in mid-search, the code
 and done held for 1000 cycles, and the 52 cycles of every search. A separate reset test fails on
-any unknown output after reset. In the CI run of b663a2f the testbench reported no failure in
+any unknown output after reset. In the CI run of ff9a017 the testbench reported no failure in
 41536 checks and the reset test no unknown output. The OpenROAD flow of the kit's platform
 (flow/, ``make flow``) routes the sequencer with no violation and leaves 6.50 ns of setup slack at
 the slow corner and 0.196 ns of hold slack at the fast corner with a 5% derate at 40 MHz.
@@ -417,7 +425,7 @@ the rest of the load). The model's f0 at code 32 is compared with the transistor
      - 2.83
      - 3.10
 
-Model bench of the CI run of b663a2f, at code 32.
+Model bench of the CI run of ff9a017, at code 32.
 
 The curves below come from the model (``make records-model`` at commit f0b2b06, doc/records/).
 The model's f0 lies 0.6 to 1.0% below the transistors', its Q 6 to 9% below, and its HD3 is
@@ -478,7 +486,7 @@ replica's slices are interleaved with Gm4's three. The node buses run below the 
 them stand the integrating capacitors (the replica's between node 2's), the three sampling
 networks and the replica's switches. Bias, DAC, divider, comparator and the logic are not drawn.
 
-In the CI run of b663a2f the drawn core has no violation of the kit's KLayout DRC deck, matches
+In the CI run of ff9a017 the drawn core has no violation of the kit's KLayout DRC deck, matches
 its schematic in LVS, and carries 6461 fF of extracted wiring capacitance. The project's own
 scripts find no violation of the kit's latch-up rule LU.b or of the spacing beside wide lines.
 The plot is made by ``make plot``.
@@ -486,21 +494,32 @@ The plot is made by ``make plot``.
 Known limitations
 -----------------
 
+- Under fixed-seed mismatch the calibration fails at the slow corners. In ``make
+  cal-mismatch-corners`` at acd5ab3 (twelve samples at each of ss_hot, ss_cold and ff_cold,
+  extracted core) sample 12 calibrates to 15.93 MHz at ss_cold, above the 15.75 MHz limit, and
+  ends on the end stop (code 63) at ss_hot, so its code is outside 1 to 62. The
+  other samples calibrate to 14.48 to 15.70 MHz at ss_hot and 15.05 to 15.59 MHz at ss_cold, and
+  ten samples at ff_cold to 14.39 to 15.52 MHz (two were voided by timestep stops of the
+  simulator).
+- The slice's intrinsic gain at code 63 at ss_hot is 47.4 dB with the outputs 25 mV below the
+  common mode, under the 48 dB limit, and 49.2 dB at the common mode.
 - The gain at f0 of the drawn core at code 32 (core_gain_at_f0, -0.79 to 0.26 dB) is simulated
-  with bias, DAC and divider as schematics, and signoff's analog configuration does not accept a
-  row on a partly drawn circuit, so the row stays open in signoff/pending with a 'tool:' reason.
+  with bias, DAC and divider as schematics. A row of an analog configuration holds only on
+  extracted netlists, so the row stays open in signoff/pending until those blocks are drawn.
 - Bias, DAC, divider, comparator and the sequencer are not drawn. The routed sequencer was not
   checked by DRC, LVS or a gate-level simulation.
-- The slice's intrinsic gain at code 63 at ss_hot is 49.2 dB, above the 48 dB limit but below the
-  51 dB of the design review.
+- The comparator's trip on an 8 mV/ns ramp lies 0.68 to 0.83% short of Vref at the four corners
+  (comp, ``signoff sim`` at 53f3bad), against 0.26 to 0.38% when k was set. The calibrated f0 at
+  tt and ss_hot lies 1.0 and 0.6% lower than with the shorter resets (CI runs of b663a2f and
+  ff9a017).
 - The precharge start point exceeded 10 mV of error in 2 of 30 mismatch samples (11.9 and
   11.0 mV); the sampling network measures the step from the actual start, so f0 stayed inside.
-- The common-mode error at start-up is 24.8 mV at tt against 25 mV.
+- The common-mode error at start-up is 24.99 mV at tt against 25 mV.
 - The model's Q lies 6 to 9% below the transistors' and its HD3 is pessimistic. Its f0 lies 0.6 to
   1.0% low.
 - Noise is an estimate from .noise with the code held, not a periodic noise analysis.
 - The crossings of the ranges (1.14 V, 0 and 85 C, passives against transistors) and the thirty
-  mismatch samples were run at commit 8b76d39, before the schematic slice's input devices were
-  split into the halves that the core draws; the extracted core they simulated is unchanged.
-- The CI run takes 34.6 minutes (CI run of b663a2f) against the 35 minutes that CI aims at, and
-  37.4 minutes in an earlier run of the same benches, so it has no margin.
+  mismatch samples at tt were run at commit 8b76d39, before the schematic slice's input devices
+  were split into the halves that the core draws and before the comparator's resets were
+  lengthened. They were not run again.
+- The CI run takes 28.9 minutes (CI run of ff9a017) against the 30 minutes that CI aims at.

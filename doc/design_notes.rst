@@ -152,9 +152,10 @@ Output common mode 20 mV high at ss_cold
    (0.3 um moves the code-63 common mode by 26 mV).
 
 Gain at the trough of the signal at ss_hot (open)
-   With the slice's outputs held 25 mV under the common mode (the DUT's CMFB reference at
-   0.295 V), the gain at code 63 falls to 47.38 dB at ss_hot, under the 48 dB of gm_gain, against
-   49.19 dB at the common mode (gm bench, CI run of 76120f2). At that corner and code the NMOS
+   With the slice's outputs held about 25 mV under the common mode (the DUT's CMFB reference at
+   0.295 V in place of 0.32 V, which moves the outputs by 25.3 to 27.7 mV at the four corners and
+   two codes), the gain at code 63 falls to 47.38 dB at ss_hot, under the 48 dB of gm_gain, against
+   49.19 dB at the common mode (gm bench, CI run of acd5ab3). At that corner and code the NMOS
    cascode sits 17.7 mV inside triode at the trough and the sink keeps 5.6 mV above VDSsat. The
    sinks and cascodes must run at an inversion coefficient of 0.3 or less, with a cascode bias that
    tracks VDSsat, and the core must then be redrawn. Not done yet. The same run gives the
@@ -951,6 +952,10 @@ CI time
    run by 24 s. Between two runs of the same benches the time moved by 2.8 minutes, so the 35
    minutes hold without margin, and the three items above remain the next cuts.
 
+   The aim is 30 minutes. The CI run of acd5ab3, with the cal and tone transients on trapezoidal
+   integration (Timestep stops in the StrongARM's regeneration, below), took 28.9 minutes
+   (1734 s): spec group 1438 s, faults 264 s, run minutes 173 (cal 78, tone 27).
+
 Thirty mismatch samples
    ``make cal-mismatch`` at commit 8b76d39 (``signoff sim signoff/firgmcal.toml cal --corner tt
    --samples 30 -j 8``, extracted core, the other blocks schematic, seeds 1 to 30) gave a figure
@@ -1038,9 +1043,26 @@ Calibration under mismatch at the corners
       change is in the design. The larger reset gates slow the StrongARM, and the ramp trip reads
       -0.754, -0.831, -0.721 and -0.677% at tt, ss_hot, ss_cold and ff_cold (``signoff sim
       signoff/firgmcal.toml comp --corner C --samples 0`` at 53f3bad), against -0.26 to -0.38%
-      before, so the calibrated f0 lies about 1% lower at every corner.
+      before. In the CI run of acd5ab3 the calibrated f0 reads 14.72, 14.99, 15.24 and 14.74 MHz
+      at tt, ss_hot, ss_cold and ff_cold (codes 26, 54, 37 and 13), against 14.87, 15.08, 15.24 and
+      14.74 MHz (codes 27, 55, 37 and 13) in the CI run of b663a2f, and the comparator's offset
+      sigma over 30 samples at tt is 1.16 mV against 1.29 mV.
 
-   @@RESULT@@
+   ``make cal-mismatch-corners`` at commit acd5ab3, with the third change in, gave these figures
+   (extracted core, the other blocks schematic):
+
+   =======  ==================  ==========  ===========================================
+   corner   f0 (MHz)            codes       outside
+   =======  ==================  ==========  ===========================================
+   ss_hot   14.48 to 15.70      47 to 63    sample 12 at code 63, the end stop
+   ss_cold  15.05 to 15.93      36 to 43    sample 12 at 15.93 MHz (code 43)
+   ff_cold  14.39 to 15.52      11 to 17    none of ten; samples 4 and 8 voided
+   =======  ==================  ==========  ===========================================
+
+   At ff_cold samples 4 and 8 stopped on the step control (next entry), and their runs again at
+   reltol 1e-4 read 14.80 and 15.03 MHz. Sample 12 at ss_hot still needs more than the nine codes
+   above the nominal code 54, and at ss_cold it calibrates 4.5% above the nominal 15.24 MHz. After
+   three attempts both misses stand, listed in signoff/pending with these figures.
 
    Two findings of this work were not taken into the design. After each cleared bit the DAC
    passes through the lower code for one cycle, because the code takes the decision at one phase
@@ -1050,19 +1072,18 @@ Calibration under mismatch at the corners
    replica's can only be matched in the layout.
 
 Timestep stops in the StrongARM's regeneration
-   At reltol 1e-3 and ngspice's default abstol of 1 pA, calibration transients stopped with
-   "timestep too small" while the StrongARM regenerated slowly from a small input, about 3.8 ns
-   after a strobe: tt sample 3 in the CI run of 340580a (gear, 1 ns step), ss_cold samples 1, 7
-   and 10 of ``make cal-mismatch-corners`` at 55e7879 (gear, 0.5 ns) and the nominal ss_cold run
-   in the CI run of 76120f2 (trapezoidal integration, 1 ns). Each stop was run again by hand in a
-   copy of its deck. A 0.5 ns step and trap each cured some decks and not others, 50 Newton
-   iterations a step (itl4) cured the nominal ss_cold run but not tt sample 3, a tighter reltol
-   (3e-4 and 5e-4) cured the one deck each was tried on at a cost in time, and a smaller gmin
-   cured none. With abstol 1e-10 all five ran through, with gear and with trap. The cal and tone
-   transients now run first with trap at reltol 1e-3, abstol 1e-10 and a 1 ns step, which took
-   142 to 303 s on four of the decks against 192 to 366 s for gear with the same abstol. Trap
-   alone gave the same code and f0 as gear at tt (``signoff sim signoff/firgmcal.toml cal
-   --corner tt --samples 3`` at 29266a8, nominal run and samples 1 to 3).
+   At reltol 1e-3, calibration transients stopped now and then with "timestep too small" while
+   the StrongARM regenerated slowly from a small input, about 3.8 ns after a strobe: tt sample 3
+   in the CI run of 340580a (gear, 1 ns step), ss_cold samples 1, 7 and 10 of ``make
+   cal-mismatch-corners`` at 55e7879 (gear, 0.5 ns), the nominal ss_cold run in the CI run of
+   76120f2 (trapezoidal integration, 1 ns) and ff_cold samples 4 and 8 of ``make
+   cal-mismatch-corners`` at acd5ab3 (trap, 1 ns, abstol 1e-10). signoff voids such a run even
+   when the bench's second run at reltol 1e-4 completes. In hand runs of the stopped decks, a
+   0.5 ns step, trap, 50 Newton iterations a step (itl4) and abstol 1e-10 each cured some decks
+   and not others, and a smaller gmin cured none. Every stopped deck ran through at the
+   configuration's gear and reltol 1e-4 with a 0.5 ns step, the settings of every run before
+   e3ffc83, so the cal and tone transients run at those settings again, with a 0.25 ns step as
+   the second run. That costs CI time (CI time, above).
 
 Crossings of the ranges
    ``make crossings`` at commit 8b76d39 (crossings/firgmcal_crossings.toml, run once outside CI,

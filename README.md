@@ -24,51 +24,57 @@ It is meant to need no production trim.
 
 ## Results
 
-Figures from the CI run of commit b663a2f (`.ci/run` on a clean clone with an empty HOME, 2026-12-25).
+Figures from the CI run of commit ff9a017 (`.ci/run` on a clean clone with an empty HOME, 2026-12-25).
 Every bench that holds the core simulates its extracted netlist; bias, DAC, divider, comparator and
-the kit cells are schematics, and the gm bench (gm_gain) simulates one slice from its schematic.
-model_f0 compares the Verilog-A model filter with the transistor filter on the extracted core.
-signoff/firgmcal.toml ends in SIGNOFF PASS with all 21 rows met and its three faults caught;
-signoff/firgmcal_core.toml ends in SIGNOFF OPEN on its one pending row (Drawn core, below).
+the kit cells are schematics, and the gm bench (gm_gain, feedback_phase_margin) simulates one slice
+and the bias cell from their schematics. model_f0 compares the Verilog-A model filter with the
+transistor filter on the extracted core. signoff/firgmcal.toml ends in SIGNOFF OPEN with 21 of its
+22 rows met: gm_gain misses at ss_hot, and so the fault booster_mirror_short, whose row it is,
+cannot be judged. signoff/firgmcal_core.toml ends in SIGNOFF OPEN on its one pending row (Drawn
+core, below). Both open items are listed in signoff/pending.
 
 | row | limit | tt | ss_hot | ss_cold | ff_cold | status |
 |---|---|---|---|---|---|---|
-| main_corners, tone.gain_db (dB) | -1.5 to 1.5 | -0.06 | -0.64 | -0.93 | 0.69 | met |
-| f0_calibrated, cal.f0_mhz (MHz) | 14.25 to 15.75 | 14.87 | 15.08 | 15.24 | 14.74 | met |
-| f0_stretch (stretch), cal.f0_mhz (MHz) | 14.7 to 15.3 | 14.87 | 15.08 | 15.24 | 14.74 | met |
+| main_corners, tone.gain_db (dB) | -1.5 to 1.5 | -0.06 | -0.61 | -0.93 | 0.71 | met |
+| f0_calibrated, cal.f0_mhz (MHz) | 14.25 to 15.75 | 14.72 | 14.99 | 15.24 | 14.74 | met |
+| f0_stretch (stretch), cal.f0_mhz (MHz) | 14.7 to 15.3 | 14.72 | 14.99 | 15.24 | 14.74 | met |
 | f0_uncalibrated (stretch), cal.f0_uncal_mhz (MHz) | reported | 15.61 | 12.77 | 14.60 | 18.32 | |
-| cal_code, cal.code | 1 to 62 | 27 | 55 | 37 | 13 | met |
+| cal_code, cal.code | 1 to 62 | 26 | 54 | 37 | 13 | met |
 | cal_cycles, cal.cycles | at most 100 | 52 | 52 | 52 | 52 | met |
-| q_calibrated, cal.q | 2.4 to 3.6 | 2.97 | 2.77 | 2.67 | 3.27 | met |
-| gain_at_f0, cal.gain_db (dB) | -1.5 to 1.5 | -0.02 | -0.62 | -0.89 | 0.77 | met |
-| hd3, tone.hd3_dbc (dBc) | at most -35 | -91.4 | -74.6 | -98.2 | -79.2 | met |
-| power_typical, cal.power_mw (mW) | at most 1.2 | 1.068 | | | | met |
+| q_calibrated, cal.q | 2.4 to 3.6 | 2.98 | 2.77 | 2.67 | 3.27 | met |
+| gain_at_f0, cal.gain_db (dB) | -1.5 to 1.5 | -0.00 | -0.60 | -0.89 | 0.77 | met |
+| hd3, tone.hd3_dbc (dBc) | at most -35 | -89.8 | -75.0 | -98.5 | -79.0 | met |
+| power_typical, cal.power_mw (mW) | at most 1.2 | 1.048 | | | | met |
 | model_f0, model.f0_error_pct (%) | -2 to 2 | -0.82 | -0.68 | -0.61 | -1.00 | met |
-| gm_gain, gm.gain_db (dB) | at least 48 | 52.5 | 49.2 | 52.5 | 53.4 | met |
+| gm_gain, gm.gain_db, codes 0 and 63 at the common mode and 25 mV below (dB) | at least 48 | 51.7 | 47.4 | 52.1 | 52.7 | not met at ss_hot |
+| feedback_phase_margin, gm.feedback_pm_deg (deg) | at least 45 | 57.5 | 59.3 | 57.1 | 56.6 | met |
 | dac_span, dac.span | at least 2.8 | 3.74 | 3.72 | 3.73 | 3.76 | met |
 | cmfb_phase_margin, cmfb.pm_deg (deg) | at least 45 | 58.7 | 59.4 | 60.7 | 57.0 | met |
-| startup_common_mode, startup.cm_error_mv (mV) | at most 25 | 24.8 | 9.8 | 17.2 | 22.0 | met |
+| startup_common_mode, startup.cm_error_mv (mV) | at most 25 | 24.99 | 10.0 | 17.4 | 22.1 | met |
 
 | row | limit | result | status |
 |---|---|---|---|
-| f0_mismatch, cal.f0_mhz over 8 fixed-seed samples at tt (MHz) | 14.25 to 15.75 | 14.40 to 15.06, codes 23 to 29, 8 of 8 inside | met |
-| comparator_offset, comp.offset_mv sigma over 30 samples at tt (mV) | at most 2 | 1.29 | met |
+| f0_mismatch, cal.f0_mhz over 8 fixed-seed samples at tt (MHz) | 14.25 to 15.75 | 14.40 to 15.08, codes 23 to 29, 8 of 8 inside | met |
+| comparator_offset, comp.offset_mv sigma over 30 samples at tt (mV) | at most 2 | 1.16 | met |
 | logic_bench, logic.failures (RTL in Icarus, 41536 checks) | 0 | 0 | met |
 | logic_reset, logic.reset_unknowns (RTL in Icarus) | 0 | 0 | met |
 | flow_setup_slack, flow.setup_slack_ns, worst of slow and fast (ns) | at least 0 | 6.50 (slow) | met |
 | flow_hold_slack, flow.hold_slack_ns, worst of slow and fast (ns) | at least 0 | 0.196 (fast) | met |
 | flow_routing, flow.route_violations | 0 | 0 | met |
 
-The routed cal_logic has 218 cells and 3079 um2 of cell area. The faults booster_mirror_short
-(gm_gain), cal_logic_cmp_sense (logic_bench) and model_output_current_doubled (model_f0) are caught
-in the same run, and pair_a_well_to_vdd is caught by LVS of firgmcal_core.
+The slice's gain at code 63 at ss_hot is 49.2 dB with the outputs at the common mode and 47.4 dB
+with them 25 mV below it, where the NMOS cascode is driven into triode (doc/design_notes.rst, Gain
+at the trough of the signal at ss_hot). The routed cal_logic has 218 cells and 3079 um2 of cell
+area. The faults cal_logic_cmp_sense (logic_bench) and model_output_current_doubled (model_f0) are
+caught in the same run, and pair_a_well_to_vdd is caught by LVS of firgmcal_core.
 
 ### CI time and CPU time of the benches
 
-The whole of `.ci/run` took 34.6 minutes of wall time on 8 cores (2076 s): the spec group of
-firgmcal 1739 s, its faults 306 s, with firgmcal_core run beside them. That is inside the 35
-minutes that CI aims at, but not with margin: the CI run of 27172c8, whose benches compute the same
-(every printed figure equal), took 37.4 minutes (doc/design_notes.rst, CI time).
+The whole of `.ci/run` took 28.9 minutes of wall time on 8 cores (1734 s): the spec group of
+firgmcal 1438 s, its faults 264 s, with firgmcal_core run beside them. That is inside the 30
+minutes that CI aims at, by 1.1 minutes. The same benches took 34.6 minutes in the CI run of
+b663a2f, before the cal and tone transients moved to trapezoidal integration (doc/design_notes.rst,
+Timestep stops in the StrongARM's regeneration).
 
 The run minutes below are the spans of each run folder (first file to last), which on one thread
 count the operating points that ngspice's own analysis time leaves out; both are from
@@ -76,23 +82,23 @@ benches/cpu_times.py on the same run, with eight runs sharing the cores most of 
 
 | bench | runs | run minutes | ngspice analysis minutes |
 |---|---|---|---|
-| cal | 12 | 105.9 | 103.1 |
-| tone | 4 | 37.3 | 37.0 |
-| startup | 4 | 30.9 | 30.6 |
-| cmfb | 4 | 14.8 | 6.4 |
-| comp | 30 | 12.8 | 0.3 |
-| model | 4 | 7.9 | 5.0 |
+| cal | 12 | 77.7 | 75.2 |
+| startup | 4 | 30.1 | 29.9 |
+| tone | 4 | 27.0 | 26.6 |
+| cmfb | 4 | 14.9 | 7.2 |
+| comp | 30 | 12.4 | 0.3 |
+| model | 4 | 7.5 | 5.2 |
+| gm | 4 | 1.7 | 0.4 |
 | flow | 1 | 1.3 | |
-| gm | 4 | 0.8 | 0.1 |
-| dac | 4 | 0.7 | 0.7 |
+| dac | 4 | 0.6 | 0.6 |
 | logic | 1 | 0.0 | |
-| total | | 212.5 | 183.2 |
+| total | | 173.2 | 145.3 |
 
-tone took 8.9 to 9.9 run minutes a corner with the cores shared (9.0 to 10.1 in the run of
-27172c8), so the 10 minutes a tone corner of the design review (R10) are met, without margin. The cal, tone and start-up transients run at reltol
-1e-3 with a 1 ns (start-up 0.5 ns) largest step; a cal or tone transient that ngspice stops with
-"timestep too small" runs once more at reltol 1e-4 and 0.5 ns, and the bench prints
-transient_fallbacks (0 in all 16 runs of this one).
+The cal and tone transients run at
+the configuration's gear and reltol 1e-4 with a 0.5 ns largest step, and the start-up transient at
+reltol 1e-3 and 0.5 ns. A cal or tone transient that ngspice stops with "timestep too small" runs
+once more with a 0.25 ns step, and the bench prints transient_fallbacks (0 in all 16 runs of this
+one). signoff voids such a run, since ngspice printed an error in it.
 
 ## Drawn core
 
@@ -102,9 +108,9 @@ replica's slices), between two edges of shorted dummy devices that LVS drops. Ea
 CMFB, its two input pairs as common-centroid quads in wells tied to their common sources, and bias and
 supply lines that run through to the next slice. The node buses run below the row, and below them
 stand the integrating capacitors (the replica's between node 2's), the three sampling networks and
-the replica's switches. The drawn area is 0.103 mm2 (core.area_um2 = 103072 in the CI run of b663a2f).
+the replica's switches. The drawn area is 0.103 mm2 (core.area_um2 = 103072 in the CI run of ff9a017).
 
-Figures from signoff/firgmcal_core.toml in the CI run of b663a2f, on the extracted core. Bias, DAC
+Figures from signoff/firgmcal_core.toml in the CI run of ff9a017, on the extracted core. Bias, DAC
 and divider are schematics in its response deck.
 
 | check | result |
@@ -129,24 +135,39 @@ self-checking bench, reset test and OpenROAD flow, and the four faults. doc/data
 reference manual. The comparison is made in the charge domain on a StrongARM, the replica's output
 chopper lags its input chopper through two kit delay cells, the comparator is powered down after
 done, and k is 0.2175 (doc/design_notes.rst, k terms). In the CI run above the circuit calibrates to
-14.74 to 15.24 MHz at the four corners and 14.40 to 15.06 MHz over eight mismatch samples.
+14.72 to 15.24 MHz at the four corners and 14.40 to 15.08 MHz over eight mismatch samples at tt.
 
-Run once outside CI and recorded in doc/design_notes.rst: `make crossings` at commit 8b76d39 (ff at
-1.14 V and 85 C, ss with the passives' bcs corner, ff with their wcs corner, each block's shortest
-bench and cal on the extracted core with the other blocks schematic; every row met, f0 14.75 to
-15.06 MHz), `make cal-mismatch` at 8b76d39 (extracted core, 30 samples, all inside 14.25 to
-15.75 MHz: 14.41 to 15.72 MHz, standard deviation 0.30 MHz; samples 10 and 19 stopped there at a
-bench check and at a timestep stop, and were run again by hand after the benches were mended, as
-the notes say), `make records-model` at f0b2b06 (doc/records/) and `make noise` at 04dee03. The
-crossings and the thirty mismatch samples were run before the schematic slice's input devices were
-split into the halves that the core draws (f0b2b06), which changes the schematic slice only; they
-were not run again.
+Run outside CI and recorded in doc/design_notes.rst: `make cal-mismatch-corners` at acd5ab3
+(twelve samples calibrated at each of ss_hot, ss_cold and ff_cold, extracted core; 14.48 to
+15.70 MHz at ss_hot, 15.05 to 15.93 MHz at ss_cold and 14.39 to 15.52 MHz at ff_cold, where two
+samples were voided by timestep stops, at the transient settings of that commit),
+`make crossings` at commit 8b76d39 (ff at 1.14 V and 85 C, ss with the passives' bcs corner, ff
+with their wcs corner, each block's shortest bench and cal on the extracted core with the other
+blocks schematic; every row met, f0 14.75 to 15.06 MHz), `make cal-mismatch` at 8b76d39
+(extracted core, 30 samples at tt, all inside 14.25 to 15.75 MHz: 14.41 to 15.72 MHz, standard
+deviation 0.30 MHz; samples 10 and 19 stopped there at a bench check and at a timestep stop, and
+were run again by hand after the benches were mended, as the notes say), `make records-model` at
+f0b2b06 (doc/records/) and `make noise` at 04dee03. The crossings, the thirty mismatch samples,
+the records and the noise estimate were run before the comparator's resets were lengthened
+(53f3bad), and the crossings and the thirty samples also before the schematic slice's input
+devices were split into the halves that the core draws (f0b2b06). They were not run again.
 
-Known misses: the CI time is met only narrowly (34.6 minutes, and 37.4 in the run before it). The slices'
-gain at code 63 at ss_hot is 49.2 dB (slice schematic, CI run above), above the 48 dB of gm_gain
-but under the 51 dB the review asked for; the precharge start error exceeded 10 mV in 2 of the 30
-mismatch samples of `make cal-mismatch` (11.9 and 11.0 mV, extracted core); startup_common_mode is
-met with 0.2 mV to spare at tt (24.8 mV against 25, extracted core, CI run above).
+Known misses, each in signoff/pending:
+
+- Under fixed-seed mismatch the calibration fails at the slow corners. In `make
+  cal-mismatch-corners` sample 12 calibrates to 15.93 MHz at ss_cold, above 15.75 MHz, and
+  ends on the end stop (code 63) at ss_hot. Three changes were tried (doc/design_notes.rst,
+  Calibration under mismatch at the corners), and the lengthened comparator resets were kept.
+- gm_gain is not met at ss_hot: 47.4 dB at code 63 with the outputs 25 mV below the common mode
+  (slice schematic, CI run above). The fault booster_mirror_short, which gm_gain judges, therefore
+  cannot be judged.
+- core_gain_at_f0 stays open until bias, DAC and divider are drawn.
+
+Figures with little or no margin: CI took 28.9 minutes against 30; startup_common_mode is met with
+0.01 mV to spare at tt (24.99 mV against 25, extracted core, CI run above); the comparator's trip
+on an 8 mV/ns ramp lies 0.68 to 0.83% short of Vref since its resets were lengthened, over the
+plan's 0.5% (comp at each corner, `signoff sim` at 53f3bad); the precharge start error exceeded
+10 mV in 2 of the 30 mismatch samples of `make cal-mismatch` (11.9 and 11.0 mV, extracted core).
 doc/design_notes.rst records each failure met and its cause, and doc/design_review.rst the review
 of the plan.
 
