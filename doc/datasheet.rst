@@ -522,4 +522,5 @@ Known limitations
   mismatch samples at tt were run at commit 8b76d39, before the schematic slice's input devices
   were split into the halves that the core draws and before the comparator's resets were
   lengthened. They were not run again.
-- The CI run takes 28.9 minutes (CI run of ff9a017) against the 30 minutes that CI aims at.
+- The CI run takes 47.0 minutes (CI run of ff9a017) against the 30 minutes that CI aims at,
+  because the cal and tone transients run at reltol 1e-4 to avoid the simulator's timestep stops.

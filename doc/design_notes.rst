@@ -954,7 +954,9 @@ CI time
 
    The aim is 30 minutes. The CI run of acd5ab3, with the cal and tone transients on trapezoidal
    integration (Timestep stops in the StrongARM's regeneration, below), took 28.9 minutes
-   (1734 s): spec group 1438 s, faults 264 s, run minutes 173 (cal 78, tone 27).
+   (1734 s): spec group 1438 s, faults 264 s, run minutes 173 (cal 78, tone 27). Back at gear and
+   reltol 1e-4 with a 0.5 ns step, the CI run of ff9a017 took 47.0 minutes (2822 s): spec group
+   2515 s, faults 273 s, run minutes 312 (cal 174, tone 64). Not met.
 
 Thirty mismatch samples
    ``make cal-mismatch`` at commit 8b76d39 (``signoff sim signoff/firgmcal.toml cal --corner tt

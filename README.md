@@ -70,11 +70,12 @@ caught in the same run, and pair_a_well_to_vdd is caught by LVS of firgmcal_core
 
 ### CI time and CPU time of the benches
 
-The whole of `.ci/run` took 28.9 minutes of wall time on 8 cores (1734 s): the spec group of
-firgmcal 1438 s, its faults 264 s, with firgmcal_core run beside them. That is inside the 30
-minutes that CI aims at, by 1.1 minutes. The same benches took 34.6 minutes in the CI run of
-b663a2f, before the cal and tone transients moved to trapezoidal integration (doc/design_notes.rst,
-Timestep stops in the StrongARM's regeneration).
+The whole of `.ci/run` took 47.0 minutes of wall time on 8 cores (2822 s): the spec group of
+firgmcal 2515 s, its faults 273 s, with firgmcal_core run beside them. That misses the 30 minutes
+that CI aims at. The same benches took 28.9 minutes in the CI run of acd5ab3, whose cal and tone
+transients ran at reltol 1e-3 with trapezoidal integration, but at those settings a calibration
+now and then stopped on the step control and was voided (doc/design_notes.rst, Timestep stops in
+the StrongARM's regeneration).
 
 The run minutes below are the spans of each run folder (first file to last), which on one thread
 count the operating points that ngspice's own analysis time leaves out; both are from
@@ -82,19 +83,20 @@ benches/cpu_times.py on the same run, with eight runs sharing the cores most of 
 
 | bench | runs | run minutes | ngspice analysis minutes |
 |---|---|---|---|
-| cal | 12 | 77.7 | 75.2 |
-| startup | 4 | 30.1 | 29.9 |
-| tone | 4 | 27.0 | 26.6 |
-| cmfb | 4 | 14.9 | 7.2 |
-| comp | 30 | 12.4 | 0.3 |
-| model | 4 | 7.5 | 5.2 |
-| gm | 4 | 1.7 | 0.4 |
-| flow | 1 | 1.3 | |
-| dac | 4 | 0.6 | 0.6 |
+| cal | 12 | 174.2 | 171.3 |
+| tone | 4 | 63.7 | 63.3 |
+| startup | 4 | 31.9 | 31.6 |
+| cmfb | 4 | 14.9 | 6.7 |
+| comp | 30 | 14.2 | 0.4 |
+| model | 4 | 9.2 | 6.3 |
+| gm | 4 | 2.1 | 0.5 |
+| flow | 1 | 1.2 | |
+| dac | 4 | 0.8 | 0.7 |
 | logic | 1 | 0.0 | |
-| total | | 173.2 | 145.3 |
+| total | | 312.0 | 280.8 |
 
-The cal and tone transients run at
+tone took 15.5 to 16.3 run minutes a corner with the cores shared, over the 10 minutes a tone
+corner of the design review (R10). The cal and tone transients run at
 the configuration's gear and reltol 1e-4 with a 0.5 ns largest step, and the start-up transient at
 reltol 1e-3 and 0.5 ns. A cal or tone transient that ngspice stops with "timestep too small" runs
 once more with a 0.25 ns step, and the bench prints transient_fallbacks (0 in all 16 runs of this
@@ -163,8 +165,8 @@ Known misses, each in signoff/pending:
   cannot be judged.
 - core_gain_at_f0 stays open until bias, DAC and divider are drawn.
 
-Figures with little or no margin: CI took 28.9 minutes against 30; startup_common_mode is met with
-0.01 mV to spare at tt (24.99 mV against 25, extracted core, CI run above); the comparator's trip
+CI took 47.0 minutes against the 30 that it aims at (CI time, above), a miss that no row judges.
+Figures with little or no margin: startup_common_mode is met with 0.01 mV to spare at tt (24.99 mV against 25, extracted core, CI run above); the comparator's trip
 on an 8 mV/ns ramp lies 0.68 to 0.83% short of Vref since its resets were lengthened, over the
 plan's 0.5% (comp at each corner, `signoff sim` at 53f3bad); the precharge start error exceeded
 10 mV in 2 of the 30 mismatch samples of `make cal-mismatch` (11.9 and 11.0 mV, extracted core).
