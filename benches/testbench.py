@@ -103,16 +103,15 @@ TRANSIENT = [".option klu"]
 # a run. Every one of those decks ran through at these settings. A transient that still stops
 # runs once more with a 0.25 ns step, and the bench prints how many did.
 class Settings(NamedTuple):
-    option: str | None
     max_step: str
 
 
-FAST = Settings(None, "0.5n")
-FALLBACK = Settings(None, "0.25n")
+FIRST = Settings("0.5n")
+FALLBACK = Settings("0.25n")
 
 
 def transient_control(settings):
-    return ["set num_threads=1"] + ([settings.option] if settings.option else [])
+    return ["set num_threads=1"]
 
 
 def transient_line(settings, stop):
@@ -130,7 +129,7 @@ def run_with_fallback(env, name, build, first, second, second_text):
 
 
 def run_transient(env, name, build):
-    return run_with_fallback(env, name, build, FAST, FALLBACK, "with a 0.25 ns step")
+    return run_with_fallback(env, name, build, FIRST, FALLBACK, "with a 0.25 ns step")
 
 
 def logic_sources(vdd):
