@@ -165,7 +165,8 @@ Known misses, each in signoff/pending:
   cannot be judged.
 - core_gain_at_f0 stays open until bias, DAC and divider are drawn.
 
-CI took 47.0 minutes against the 30 that it aims at (CI time, above), a miss that no row judges.
+CI took 47.0 minutes against the 30 that it aims at, and its 312 run minutes exceed the 180 that
+would let it finish within 120 minutes on a 2-core machine (CI time, above). No row judges this miss.
 Figures with little or no margin: startup_common_mode is met with 0.01 mV to spare at tt (24.99 mV against 25, extracted core, CI run above); the comparator's trip
 on an 8 mV/ns ramp lies 0.68 to 0.83% short of Vref since its resets were lengthened, over the
 plan's 0.5% (comp at each corner, `signoff sim` at 53f3bad); the precharge start error exceeded
